@@ -1,0 +1,46 @@
+CONFIG := signoff/datsam.toml
+CORNER ?= tt_1v20_27c
+
+.PHONY: all netlists rtl test signoff typical loop8 bench pending clean check
+
+all: netlists rtl
+
+netlists:
+	tclsh scripts/netlist.tcl
+
+rtl:
+	tclsh scripts/rtl.tcl
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+# The typical conversion: whole modulator at three DC levels.
+typical: all
+	signoff sim $(CONFIG) mod_dc --corner tt_1v20_27c
+
+# Whole loop for 8 cycles, for timepoints a cycle and CPU time.
+loop8: all
+	DATSAM_MOD_DC_CYCLES="0 8" signoff sim $(CONFIG) mod_dc --corner tt_1v20_27c
+
+# One bench at one corner: make bench BENCH=ota1 CORNER=ss_1v14_m40c
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# Everything CI runs: build, measurement tests, every configuration, the pending list.
+check: test
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending

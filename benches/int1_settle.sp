@@ -1,0 +1,66 @@
+int1 settling on its largest step
+* The input swaps between +0.5 and -0.5 V every cycle and sel between 0 and all ones, so every
+* integrating phase moves each bottom plate by 0.5 V and x1 by 0.25 V, up and down in turn.
+.include $ROOT/spice/dac.sp
+.include $ROOT/spice/int1.sp
+.include $ROOT/spice/int2.sp
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vrp vrefp_src 0 0.85
+rrp vrefp_src vrefp 50
+vrn vrefn_src 0 0.35
+rrn vrefn_src vrefn 50
+vcm vcm_src 0 0.6
+rcm vcm_src vcm 50
+
+* CLOCK AND RESET
+vclk clk_src 0 pulse(0 {vdd} 9.75n 0.5n 0.5n 49.5n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 330n 0 330.5n {vdd})
+rrst rst_src rst_n 50
+xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 phasegen
+* The non-overlap latch has no operating point at the slow corner without a hint; clk starts low.
+.nodeset v(xclk.fb1)=0 v(xclk.fb2)={vdd}
+
+* INPUT AND SEL
+* Input changes in mid phase 2 and sel in mid phase 1, so both are steady where they count.
+vip vinp_src 0 pulse(0.35 0.85 284.75n 0.5n 0.5n 99.5n 200n)
+rip vinp_src vinp 50
+vin vinn_src 0 pulse(0.85 0.35 284.75n 0.5n 0.5n 99.5n 200n)
+rin vinn_src vinn 50
+vsel sel_src 0 pulse(0 {vdd} 429.75n 0.5n 0.5n 99.5n 200n)
+rsel sel_src sel 50
+
+* DUT: int1 with the DAC, loaded by int2
+xdac vinp vinn topp topn sel sel sel sel sel sel sel sel p1d p1db p2d p2db vrefp vrefn
++ gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
++ gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7 vdd 0 dac
+xint1 topp topn x1p x1n vcm p1 p1b p2 p2b rst rstb vdd 0 int1
+xint2 x1p x1n yp yn vcm vrefp vrefn
++ gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
++ gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
++ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 int2
+
+.control
+save v(x1p) v(x1n) v(p2) v(p1) v(xint1.sp) v(xint1.sn) v(topp) v(topn) v(rst) v(xdac.xu0.bp) v(xdac.xu0.bn)
+tran 0.05n 1100n
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let x1 = v(x1p) - v(x1n)
+let p2 = v(p2)
+wrdata wave.txt x1 p2
+let p1 = v(p1)
+let sp = v(xint1.sp)
+let sn = v(xint1.sn)
+let tp = v(topp)
+let tn = v(topn)
+let rs = v(rst)
+let bp = v(xdac.xu0.bp)
+let bn = v(xdac.xu0.bn)
+let xp = v(x1p)
+let xn = v(x1n)
+wrdata debug.txt xp xn p1 p2 sp sn tp tn rs bp bn
+.endc
+.end

@@ -1,0 +1,212 @@
+# Whole modulator on transistors at three DC levels, one single-thread ngspice job per level.
+
+set root [pwd]
+source [file join $root benches lib modulator.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        puts stderr "mod_dc: $name is not set; run it through signoff"
+        exit 1
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set vcosim [file join $root build rtl dwa.vvp]
+if {![file exists $vcosim]} {
+    puts stderr "mod_dc: $vcosim is missing; run make rtl first"
+    exit 1
+}
+
+# RUN PLAN
+set levels {-0.4 0 0.4}
+set period 100e-9
+set first_edge 10e-9          ;# first rising clock edge
+set reset_cycles 5
+set settle_cycles 16
+set counted_cycles 128
+if {[info exists env(DATSAM_MOD_DC_CYCLES)]} {
+    # Short runs for the CPU budget; signoff never sets this.
+    lassign $env(DATSAM_MOD_DC_CYCLES) settle_cycles counted_cycles
+    set levels [lrange $levels 1 1]
+    puts "mod_dc: short run of $settle_cycles + $counted_cycles cycles at 0 V only"
+}
+set vrefp 0.85
+set vrefn 0.35
+set vcm 0.6
+
+# Cycle k starts at its rising clock edge. Release falls inside phase 1 of the first live cycle.
+proc edge {k} {
+    global first_edge period
+    return [expr {$first_edge + $k * $period}]
+}
+set release [expr {[edge $reset_cycles] + 20e-9}]
+set window_start [expr {$reset_cycles + $settle_cycles}]
+set window_end [expr {$window_start + $counted_cycles}]
+# code of cycle k is registered when its phase 2 ends, so it is read in phase 1 of cycle k + 1.
+set read_offset 30e-9
+set stop [expr {[edge [expr {$window_end + 1}]] + 40e-9}]
+
+# DECKS
+set files {}
+foreach file {dac int1 int2 quantizer dwa_logic datsam} {
+    lappend files [file join $root spice $file.sp]
+}
+
+proc deck {level folder} {
+    global env vdd files vrefp vrefn vcm period first_edge release stop vcosim
+    set half [expr {$period / 2}]
+    set lines [list "* mod_dc at $env(SIGNOFF_CORNER), input $level V" \
+        ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    foreach file $files {
+        lappend lines ".include \"$file\""
+    }
+    # The default tolerance with a 5 ns step ceiling takes half the timepoints of reltol 1e-4, which the
+    # whole loop needs to fit its run time. Gear stays: trapezoidal steps made Icarus see time run backwards.
+    lappend lines ".option method=gear reltol=1e-3" \
+        "* SUPPLY AND REFERENCE" \
+        "vsup vdd 0 $vdd" \
+        "vrp vrefp_src 0 $vrefp" "rrp vrefp_src vrefp 50" \
+        "vrn vrefn_src 0 $vrefn" "rrn vrefn_src vrefn 50" \
+        "vcm vcm_src 0 $vcm" "rcm vcm_src vcm 50" \
+        "* INPUT" \
+        "vip vinp_src 0 [expr {$vcm + $level / 2.0}]" "rip vinp_src vinp 50" \
+        "vin vinn_src 0 [expr {$vcm - $level / 2.0}]" "rin vinn_src vinn 50" \
+        "* CLOCK, RESET, TEST MODE" \
+        "vclk clk_src 0 pulse(0 $vdd [expr {$first_edge - 0.25e-9}] 0.5n 0.5n [expr {$half - 0.5e-9}] $period)" \
+        "rclk clk_src clk 50" \
+        "vrst rst_src 0 pwl(0 0 $release 0 [expr {$release + 0.5e-9}] $vdd)" "rrst rst_src rst_n 50" \
+        "vtm tmode_src 0 0" "rtm tmode_src tmode 50" \
+        "xdut vinp vinn vrefp vrefn vcm clk rst_n tmode code0 code1 code2 code3 vdd 0 datsam" \
+        "* the non-overlap latch needs a hint at the slow corner; clk starts low" \
+        ".nodeset v(xdut.xclk.fb1)=0 v(xdut.xclk.fb2)=$vdd" \
+        "* the comparators' SR latches start decided, not balanced at mid-supply" \
+        [join [lmap j {0 1 2 3 4 5 6 7} {format ".nodeset v(xdut.th%d)=0 v(xdut.xq.xcomp%d.outb)=%s" $j $j $vdd}] \n] \
+        "* code pins drive the receiving logic" \
+        "cl0 code0 0 10f" "cl1 code1 0 10f" "cl2 code2 0 10f" "cl3 code3 0 10f" \
+        ".control" \
+        "save v(code0) v(code1) v(code2) v(code3) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)\
+ v(xdut.xint1.sp) v(xdut.xint1.sn) v(vrefp) v(vrefn) v(vinp) v(vinn) i(vsup) i(vrp) i(vrn)" \
+        "tran 1n $stop 0 5n" \
+        "meas tran isup avg i(vsup) from=$release to=$stop" \
+        "meas tran irp avg i(vrp) from=$release to=$stop" \
+        "meas tran irn avg i(vrn) from=$release to=$stop" \
+        "let power_w = -($vdd * isup + $vrefp * irp + $vrefn * irn)" \
+        "print power_w" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        "let x1p = v(xdut.x1p)" "let x1n = v(xdut.x1n)" "let yp = v(xdut.yp)" "let yn = v(xdut.yn)" \
+        "let sump = v(xdut.xint1.sp)" "let sumn = v(xdut.xint1.sn)" \
+        "let refp = v(vrefp)" "let refn = v(vrefn)" "let inp = v(vinp)" "let inn = v(vinn)" \
+        "let code0 = v(code0)" "let code1 = v(code1)" "let code2 = v(code2)" "let code3 = v(code3)" \
+        "wrdata [file join $folder wave.txt] code0 code1 code2 code3 x1p x1n yp yn sump sumn refp refn inp inn" \
+        "rusage time totiter traniter tranpoints" \
+        ".endc" ".end"
+    set path [file join $folder deck.sp]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    file delete -force [file join $folder dwa.vvp]
+    file link -symbolic [file join $folder dwa.vvp] $vcosim
+    return $path
+}
+
+# JOBS
+# One ngspice a level, all at once, each in its own folder.
+set running 0
+array set status {}
+proc finished {level handle} {
+    global running status
+    if {[eof $handle]} {
+        fconfigure $handle -blocking 1
+        set status($level) [expr {[catch {close $handle} message] ? "failed: $message" : "ok"}]
+        incr running -1
+    } else {
+        read $handle
+    }
+}
+foreach level $levels {
+    set folder [file join $env(SIGNOFF_DIR) level_$level]
+    file mkdir $folder
+    set path [deck $level $folder]
+    set handle [open "|sh -c {cd [list $folder] && exec ngspice -b deck.sp > run.log 2>&1}" r]
+    fconfigure $handle -blocking 0
+    fileevent $handle readable [list finished $level $handle]
+    incr running
+}
+while {$running > 0} {
+    vwait running
+}
+
+# FIGURES
+set failed 0
+set means {}
+set corrected {}
+set inputs {}
+set peaks1 {}
+set peaks2 {}
+set powers {}
+set reference {}
+foreach level $levels {
+    set folder [file join $env(SIGNOFF_DIR) level_$level]
+    set log [file join $folder run.log]
+    set text [expr {[file exists $log] ? [read [set handle [open $log]]] : ""}]
+    if {[info exists handle]} {
+        close $handle
+        unset handle
+    }
+    if {$status($level) ne "ok" || [regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)} $text line]} {
+        puts stderr "mod_dc: level $level: ngspice $status($level) [expr {[info exists line] ? $line : ""}]; see $log"
+        incr failed
+        continue
+    }
+    if {![regexp -line {^power_w\s*=\s*(\S+)} $text -> power]} {
+        puts stderr "mod_dc: level $level printed no power; see $log"
+        incr failed
+        continue
+    }
+    regexp -line {tranpoints\s*=\s*(\S+)} $text -> points
+    set table [wave::read [file join $folder wave.txt]]
+    set times [wave::column $table time]
+    set start [expr {[edge [expr {$window_start + 1}]] + $read_offset}]
+    set codes [dsm::codes $table {code0 code1 code2 code3} $start $period $counted_cycles [expr {$vdd / 2}]]
+
+    # References and input as seen at the pins over the window
+    set from [edge $window_start]
+    set to [edge $window_end]
+    set vref [expr {[wave::at $times [wave::column $table refp] $to] - [wave::at $times [wave::column $table refn] $to]}]
+    set vin [expr {[wave::at $times [wave::column $table inp] $to] - [wave::at $times [wave::column $table inn] $to]}]
+
+    set x1_start [expr {[wave::at $times [wave::column $table x1p] [expr {[edge $window_start] + $read_offset}]] \
+        - [wave::at $times [wave::column $table x1n] [expr {[edge $window_start] + $read_offset}]]}]
+    set x1_end [expr {[wave::at $times [wave::column $table x1p] [expr {[edge $window_end] + $read_offset}]] \
+        - [wave::at $times [wave::column $table x1n] [expr {[edge $window_end] + $read_offset}]]}]
+    set mean [dsm::mean $codes]
+    set fixed [dsm::corrected_mean $codes $x1_start $x1_end $vref]
+
+    # OTA1 input common mode once the first counted cycle has integrated
+    set probe [expr {[edge $window_start] + 95e-9}]
+    set incm [expr {([wave::at $times [wave::column $table sump] $probe] + [wave::at $times [wave::column $table sumn] $probe]) / 2}]
+
+    lappend means $mean
+    lappend corrected $fixed
+    lappend inputs $vin
+    lappend reference $vref
+    lappend peaks1 [dsm::peak_difference $table x1p x1n $release]
+    lappend peaks2 [dsm::peak_difference $table yp yn $release]
+    lappend powers $power
+    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV, %s timepoints" \
+        $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {[info exists points] ? $points : "?"}]]
+    puts "codes $level: $codes"
+}
+if {$failed} {
+    exit 1
+}
+
+set errors [lmap mean $means vin $inputs vref $reference {dsm::code_error_pct $mean $vin $vref}]
+set errors_corrected [lmap mean $corrected vin $inputs vref $reference {dsm::code_error_pct $mean $vin $vref}]
+puts "code errors (% of full scale): [lmap e $errors {format %+.3f $e}], corrected [lmap e $errors_corrected {format %+.3f $e}]"
+puts [format "code_error_pct = %.4f" [expr {abs([dsm::worst $errors])}]]
+if {[llength $levels] > 1} {
+    puts [format "gain_error_pct = %.4f" [expr {abs([dsm::gain_error_pct $inputs $means [dsm::mean $reference]])}]]
+}
+puts [format "int1_peak_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$peaks1]}]]
+puts [format "int2_peak_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$peaks2]}]]
+puts [format "power_mw = %.4f" [expr {1e3 * [dsm::mean $powers]}]]

@@ -1,0 +1,71 @@
+Run time of the whole loop
+==========================
+
+The whole modulator on transistors is the longest simulation of the project. It holds about 930 devices
+(table below), most of them PSP transistors through OSDI, and every one is evaluated at every Newton
+iteration. The plan budgeted 5 s a cycle and 15 min a level job. The first whole-loop runs show that
+the quantizer dominates and that the budget is not met.
+
+Device count
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+   * - quantizer (eight comparators of 42, ladder of 40)
+     - 376
+   * - DAC (eight drivers of 18, eight units of 8, two bootstraps of 11)
+     - 230
+   * - int2 (bias 19, OTA2 34, switches 7, four bootstraps, Ci2, eight units)
+     - 173
+   * - phase generator
+     - 76
+   * - int1 (bias 19, OTA1 34, switches 7, one bootstrap, Cf1)
+     - 73
+
+First whole-loop run
+--------------------
+
+``make loop8`` runs 5 reset cycles and 8 counted cycles at 0 V, tt_1v20_27c, one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Solver settings
+     - Timepoints a cycle
+     - CPU a cycle
+   * - make loop8 (14 cycles)
+     - gear, reltol 1e-4, 0.2 ns step ceiling
+     - 2230
+     - 54 s
+   * - first 3.5 cycles of the same deck
+     - gear, reltol 1e-4, 2 ns ceiling
+     - 1920
+     - 46 s
+   * - same
+     - gear, reltol 1e-3, 2 ns ceiling
+     - 840
+     - 28 s
+   * - same
+     - trap, reltol 1e-3, 5 ns ceiling
+     - 590
+     - 22 s
+   * - same, logic bridges with 100 ps edges
+     - trap, reltol 1e-3, 5 ns ceiling
+     - 390
+     - 18 s
+   * - same, quantizer removed (diagnostic only)
+     - trap, reltol 1e-3, 5 ns ceiling
+     - 450
+     - 7 s
+   * - same, ideal phases in place of the phase generator (diagnostic only)
+     - trap, reltol 1e-3, 5 ns ceiling
+     - 400
+     - 17 s
+
+The CPU figures of the short runs were taken with two to four runs sharing the machine, so they are
+good to about 20%. mod_dc now uses trapezoidal integration at reltol 1e-3 with a 5 ns step ceiling;
+the block benches keep gear at 1e-4.

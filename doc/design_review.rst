@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by readers who had only the requirements and the plan.
+They worked concrete cases by hand and with small models of the loop equations, and simulated nothing.
+Each finding below was checked against the plan and the kit, and the plan was changed where it held.
+No limit was eased. A second reading of the plan later added cases C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Mid-rail switches barely conduct at ss_1v14_m40c: a transmission gate at 0.6 V has both devices in
+       subthreshold, about 25 ns on a 125 fF unit, with a signal-dependent residue of percents.
+     - high
+     - Every mid-rail switch (vin, x1, the Ci2 short, the reset short) is an NMOS driven by a bootstrap
+       cell (bootsw), VGS about VDD. Switches at VCMI and vrefn are plain NMOS, at vrefp plain PMOS.
+     - Bench ``sample``: one unit's network at 0.35, 0.6 and 0.85 V at every corner, project row
+       ``sample_residue``. Bench ``bootsw``: gate drive and time constant at every corner.
+   * - R2
+     - The OTA benches' operating point is wrong when the summing nodes and the CMFB control node float:
+       the kit's gate current pulls them away, and seven rows rest on that point.
+     - high
+     - Each floating node is anchored through 1 Gohm to the value that a transient of the same deck settled
+       to. DC gain and swing come from the transient.
+     - Benches ``ota1``, ``ota2`` and ``noise`` print ``anchor_mv``, held to 5 mV by project rows; the
+       anchor procedure has its own tcltest cases, one of them a 6 mV error that must fail.
+   * - R3
+     - The mean code of a level includes x1's move to its new level, about 0.6% of full scale.
+     - high
+     - 16 settle-in cycles after reset, then the plain mean over 128 counted cycles, with the mean corrected
+       by x1's change printed beside it.
+     - ``mod_dc`` prints raw and corrected means; tests/modulator.test checks both procedures on a record
+       with a known answer.
+   * - R4
+     - The whole loop on transistors is slow: 384 cycles in one job exceed the run time a corner may take.
+     - high
+     - Three concurrent single-thread ngspice jobs, one per level, each from reset. Faults aim at block
+       benches.
+     - ``make loop8`` (8 whole-loop cycles at typical), recorded in doc/cpu_budget.rst with the CI wall time.
+   * - R5
+     - The ladder's current through the bench's 50 ohm sources lowers the reference by over 1%.
+     - medium
+     - 2 kohm segments (8 uA, 0.16%); figures use vrefp - vrefn measured at the pins.
+     - ``comp`` prints ``tap_recovery_ns``; ``mod_dc`` prints the reference at the pins.
+   * - R6
+     - A plain short across Cf during reset sets OTA1's input common mode to 0.6 V, above the PMOS pair's
+       range at the slow corner.
+     - medium
+     - In reset the summing nodes are tied to VCMI and the outputs shorted p to n (intsw), in both integrators.
+     - ``mod_dc`` prints OTA1's input common mode at the first counted cycle at every corner.
+   * - R7
+     - With a -6 dBFS tone the end units of the thermometer order rarely toggle, so a tester misses two of
+       eight units.
+     - medium
+     - Test tone at 0.8 of full scale; spur_rise is the smallest rise over the eight single-unit cases.
+     - Model bench (not built yet; on the pending list).
+   * - R8
+     - Slewing was budgeted with the whole tail on one side; a folded cascode slews each side on half.
+     - medium
+     - OTA1 tail at least 130 uA at the slow corner.
+     - ``int1_settle`` at ss_1v14_m40c.
+   * - R9
+     - A 15 uV flicker budget needs input devices whose capacitance breaks the settling budget.
+     - medium
+     - One input-pair size, about 30 um^2 each; flicker budget 20 uV.
+     - ``noise`` and ``int1_settle`` from the same netlist.
+   * - R10
+     - 2 um^2 comparator pairs give about 6.7 mV of offset; larger pairs load y with a capacitance that no
+       OTA2 budget carried.
+     - low
+     - Design target 7 mV; the comparators' input capacitance counts in OTA2's load.
+     - ``comp`` and ``comp_low`` rows; ``ota2`` loaded by the comparators' inputs.
+   * - R11
+     - int2's noise was referred to the input without the 1/g1 factor.
+     - low
+     - 12 uV carried for int2; Ci2 plus the DAC units sampling x1 stay at 400 fF per side.
+     - ``noise`` prints int2's share.
+   * - R12
+     - Tap recovery and the model's agreement rest on measured values that the plan did not route to the model.
+     - low
+     - The agreement run uses zero offsets, nominal caps and the reference as measured at the pins.
+     - ``model_agree`` row (model not built yet; on the pending list).
+   * - C1
+     - The outer comparators are worse than the one at balance: at +-218.75 mV at ss_1v14_m40c two input
+       gates sit near 0.49 V and the offset sigma may reach 11 mV, while a bench at balance shows 7 mV.
+     - medium
+     - The comparator is sized at the outermost trip points.
+     - ``comp`` runs the +218.75 mV comparator (locked row), ``comp_low`` the -218.75 mV one (project row),
+       40 samples each.
+   * - C2
+     - A bias cell that never starts passes the start-up row, because its leakage is also its final current;
+       and the chip has two bias cells.
+     - medium
+     - The bench ramps both bias cells with their OTAs as loads, checks the final current against its design
+       value, and prints a failing start-up time for a cell that stays dead.
+     - ``bias`` prints ``startup_us`` (the later cell) and ``live_pct``.

@@ -1,0 +1,44 @@
+#!/usr/bin/env tclsh
+# Runs the DWA bench and the reset test in Icarus and prints failures and unknown_outputs.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set scratch [expr {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""}]
+if {$scratch} {
+    set work [file join /tmp logic.[pid]]
+} else {
+    set work [file normalize $env(SIGNOFF_DIR)]
+}
+file mkdir $work
+set rtl [file join $root rtl dwa.sv]
+
+proc run_bench {work rtl bench figure} {
+    set image [file join $work [file rootname [file tail $bench]].vvp]
+    file delete -force $image
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image $bench $rtl 2>@1} message]} {
+        puts stderr "logic: compiling [file tail $bench] failed\n$message"
+        exit 1
+    }
+    if {$message ne ""} {
+        puts $message
+    }
+    if {[catch {exec vvp -n $image 2>@1} output]} {
+        puts stderr "logic: running [file tail $bench] failed\n$output"
+        exit 1
+    }
+    set log [open [file join $work [file rootname [file tail $bench]].log] w]
+    puts $log $output
+    close $log
+    if {![regexp -line "^$figure = (\\d+)\\s*$" $output -> value]} {
+        puts stderr "logic: [file tail $bench] printed no $figure\n$output"
+        exit 1
+    }
+    return $value
+}
+
+set failures [run_bench $work $rtl [file join $root tb dwa_tb.sv] failures]
+set unknown [run_bench $work $rtl [file join $root tb reset_tb.sv] unknown_outputs]
+puts "failures = $failures"
+puts "unknown_outputs = $unknown"
+if {$scratch} {
+    file delete -force $work
+}
