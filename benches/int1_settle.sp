@@ -43,24 +43,13 @@ xint2 x1p x1n yp yn vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 int2
 
 .control
-save v(x1p) v(x1n) v(p2) v(p1) v(xint1.sp) v(xint1.sn) v(topp) v(topn) v(rst) v(xdac.xu0.bp) v(xdac.xu0.bn)
-tran 0.05n 1100n
+save v(x1p) v(x1n) v(p2)
+tran 0.05n 2100n
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 let x1 = v(x1p) - v(x1n)
 let p2 = v(p2)
 wrdata wave.txt x1 p2
-let p1 = v(p1)
-let sp = v(xint1.sp)
-let sn = v(xint1.sn)
-let tp = v(topp)
-let tn = v(topn)
-let rs = v(rst)
-let bp = v(xdac.xu0.bp)
-let bn = v(xdac.xu0.bn)
-let xp = v(x1p)
-let xn = v(x1n)
-wrdata debug.txt xp xn p1 p2 sp sn tp tn rs bp bn
 .endc
 .end

@@ -14,10 +14,11 @@ set x1 [wave::column $table x1]
 set p2 [wave::column $table p2]
 set half [expr {$env(SIGNOFF_VDD) / 2}]
 
-# The phases 2 of cycles 6 to 9 hold two rising and two falling steps after the loop is steady.
+# Reset ends in cycle 3, and the output common mode needs about ten cycles to settle after it, as in the
+# settle-in of mod_dc. The phases 2 of cycles 16 to 19 hold two rising and two falling steps after that.
 set worst 0
-set after 640e-9
-foreach cycle {6 7 8 9} {
+set after 1640e-9
+foreach cycle {16 17 18 19} {
     set rise [settle::crossing $times $p2 $half rise $after]
     set fall [settle::crossing $times $p2 $half fall $rise]
     set step [expr {[wave::at $times $x1 $fall] - [wave::at $times $x1 $rise]}]

@@ -10,7 +10,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_COR
     }
 }
 set vdd $env(SIGNOFF_VDD)
-set vcosim [file join $root build rtl dwa.vvp]
+set vcosim [file join $root build rtl dwa_cosim.so]
 if {![file exists $vcosim]} {
     puts stderr "mod_dc: $vcosim is missing; run make rtl first"
     exit 1
@@ -103,8 +103,8 @@ proc deck {level folder} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
-    file delete -force [file join $folder dwa.vvp]
-    file link -symbolic [file join $folder dwa.vvp] $vcosim
+    file delete -force [file join $folder dwa_cosim.so]
+    file link -symbolic [file join $folder dwa_cosim.so] $vcosim
     return $path
 }
 

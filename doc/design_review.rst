@@ -27,10 +27,12 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - The OTA benches' operating point is wrong when the summing nodes and the CMFB control node float:
        the kit's gate current pulls them away, and seven rows rest on that point.
      - high
-     - Each floating node is anchored through 1 Gohm to the value that a transient of the same deck settled
-       to. DC gain and swing come from the transient.
-     - Benches ``ota1``, ``ota2`` and ``noise`` print ``anchor_mv``, held to 5 mV by project rows; the
-       anchor procedure has its own tcltest cases, one of them a 6 mV error that must fail.
+     - Each floating node is anchored to the value that a transient of the same deck settled to. The
+       anchors are 1 GH inductors rather than 1 Gohm resistors: gate leakage through 1 Gohm still moved
+       the operating point by up to 0.24 V at ff. DC gain and swing come from the transient.
+     - Benches ``ota1``, ``ota2`` and ``noise`` print ``anchor_mv`` over the summing nodes, the CMFB node
+       and the outputs, held to 5 mV by project rows; tests/ota.test feeds the check a 6 mV error, which
+       must fail.
    * - R3
      - The mean code of a level includes x1's move to its new level, about 0.6% of full scale.
      - high

@@ -1,5 +1,6 @@
-* DWA logic: rtl/dwa.sv in ngspice's d_cosim under Icarus, between bridges
-* The compiled logic is found as dwa.vvp in the run folder, which the bench links to build/rtl/dwa.vvp.
+* DWA logic: rtl/dwa.sv in ngspice's d_cosim, compiled by Verilator, between bridges
+* The bench links build/rtl/dwa_cosim.so into the run folder. Icarus through d_cosim stopped the whole
+* loop with a time step too small whenever the analog solver stepped back after a logic event.
 .subckt dwa_logic th0 th1 th2 th3 th4 th5 th6 th7 p2 rst_n tmode sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + code0 code1 code2 code3 vdd vss
 aclk [rst_n tmode p2] [drst dtmode dclk] adcclk
@@ -12,6 +13,6 @@ adac [dc3 dc2 dc1 dc0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] [code3 code2 code1 code0 
 * The comparator outputs get a band instead, so a slow decision crossing mid-supply gives one event, not
 * a train of them that stalls the time step. They settle long before p2 falls.
 .model adcthm adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=50p fall_delay=50p)
-.model dwa d_cosim simulation="ivlng" sim_args=["dwa.vvp"] delay=50p
+.model dwa d_cosim simulation="./dwa_cosim.so" delay=50p
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .ends dwa_logic

@@ -1,0 +1,131 @@
+Design notes
+============
+
+Each failure met while building the first cut, with its cause and the fix. Figures name the bench and
+corner that gave them; every run is a ``signoff sim signoff/datsam.toml BENCH --corner CORNER`` unless
+said otherwise.
+
+Whole loop
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After power-up both integrator outputs sat at the supply for about ten cycles (scratch run of
+       int1 and int2 at tt_1v20_27c).
+     - The SC CMFB's control node has no DC path. The operating point left it at 0.13 V against the
+       0.24 V it needs, and the switched capacitors move it only about 15% of the error each cycle.
+     - Each OTA got an rst input that ties its CMFB node to vbn during reset. The outputs still start
+       about 7 mV of control voltage off, which the CMFB removes within the 16 settle-in cycles.
+   * - The whole loop took 54 s a cycle (``make loop8``), so one level job would take over two hours.
+     - A 0.2 ns step ceiling from the transient's print step, reltol 1e-4, and 930 devices, of which
+       the eight comparators are 336. See doc/cpu_budget.rst.
+     - mod_dc runs at reltol 1e-3 with a 5 ns ceiling and 100 ps logic bridge edges, about 23 s a
+       cycle at tt. Still over the plan's 5 s; the comparator's size is the next lever.
+   * - Trapezoidal integration made Icarus report time running backwards in the cosimulation, and
+       stopped with a time step too small.
+     - The analog solver rejected steps after the logic had already advanced.
+     - Gear integration in every whole-loop run.
+   * - The whole loop stopped with a time step too small at the first decision (17 ns) and again in
+       mid-run.
+     - The comparators' SR latches start balanced at mid-supply after the operating point, and a
+       single bridge threshold at mid-supply turned each slow crossing into a train of logic events.
+     - The SR latches start decided (nodesets), and the comparator outputs enter the logic through a
+       bridge with a band between 0.4 and 0.6 of the supply. The clock keeps a single threshold, since
+       a band there passed p2 as 1, X, 0, which the logic took for two falling edges.
+   * - The whole loop still stopped with a time step too small 6 to 9 ns into phase 1 in four of nine
+       level jobs (a CI run at all three corners), as late as the twelfth cycle.
+     - Icarus through d_cosim: the same deck at ss_1v14_m40c stops at 417 ns with Icarus and runs
+       through 1.5 us with the same logic compiled by Verilator.
+     - The transistor benches load the logic as a Verilator library (build/rtl/dwa_cosim.so, made by
+       ngspice's vlnggen from the same sources). The logic bench and its reset test stay in Icarus.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OTA: a 60 um single-finger device carried about 1/60 of the expected current.
+     - The model is not valid far beyond about 10 um a finger.
+     - Every wide device is split into fingers of at most 4 um.
+   * - OTA: 40 dB of DC gain at first.
+     - The kit's Early voltage is low (about 0.9 V at L = 0.5 um), and the folding sinks limited the
+       output resistance.
+     - Longer channels, lower current density and a cascode on each sink: 55.5 to 56.5 dB.
+   * - OTA1: tail current 121 uA at ss_1v14_m40c, under the 130 uA of the settling budget.
+     - Tail sized at typical.
+     - Tail widened from 250 to 280 um: 135 uA at ss.
+   * - OTA benches: at ff_1v26_85c the operating point put the outputs at 0.78 V against 0.61 V in the
+       transient, and at ss the common-mode loop-gain runs had settled with the input pair off, yet
+       the anchor check read 0.1 mV.
+     - 1 Gohm anchors leave tens of mV of error from gate leakage; the trim loop covered only the
+       summing and CMFB nodes, and the forced-output AC runs re-solved their own operating point.
+     - Anchors are 1 GH inductors to the transient's values (a short at DC, over 60 Gohm from 10 Hz),
+       the check covers outputs too, and every AC run shares the held operating point. The ss
+       common-mode margins moved from 75 to 104 degrees (OTA1) and 76 to 99 (OTA2).
+   * - Comparator: a clocked-tail StrongARM read 1 at -40 mV.
+     - The tail's step kicked the ladder taps by up to 250 mV through their 13 kohm.
+     - An always-on weak tail, cascodes on the input drains and 0.1 pF on each tap.
+   * - Comparator: nodes collapsing after the decision kicked the taps by 70 mV at reset.
+     - The latch nodes were restored only when the clock fell.
+     - A self-timed early reset once the SR latch agrees with the decision.
+   * - Comparator: -13.9 mV of offset at ss from the SR latch.
+     - A NAND latch directly on the latch nodes loads them by the held state.
+     - Inverter buffers and a NOR latch.
+   * - Comparator: 8.5 mV sigma over 12 samples with 2 um^2 inputs.
+     - At the outer thresholds only the upper input pair conducts (weak inversion), as the second
+       review of the plan predicted.
+     - Inputs of 3.92 um^2: 5.8 and 5.4 mV sigma over 40 samples at tt (comp, comp_low).
+   * - Logic in cosimulation: the pointer moved twice a cycle.
+     - With a band between the bridge thresholds, p2 passed through X, and 1 to X to 0 is two falling
+       edges for the RTL.
+     - One threshold at mid-supply for the clock input.
+   * - Phase generator: no operating point at ss_1v14_m40c.
+     - The non-overlap latch has two stable states and the solver's stepping failed.
+     - A nodeset on the latch, in every deck that holds the generator.
+   * - Phase generator: 0.71 ns of non-overlap at tt.
+     - Gap inverters too fast.
+     - Gap inverters at L = 1.5 um: 1.68 ns at ff.
+   * - Bootstrap: the pass device stayed on for 7 ns after the enable fell at ss, draining the boost
+       capacitor.
+     - No device pulled its gate off.
+     - A PMOS that pulls that gate to vdd while en is low.
+   * - Noise bench: operating points fell back to the transient method and left 1 Gohm nodes unsettled.
+     - Gate leakage through the anchors.
+     - 1 GH inductor anchors, as later in the OTA benches.
+   * - Sample bench: 3.4% residue.
+     - It read the plate during the p1 edge, where the top switch's charge injection kicks it.
+     - The residue is read 1 ns before the edge: 0.004% at tt.
+
+Limits still missed
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Row
+     - Best figure
+     - Attempts so far
+   * - ota1_gain
+     - 54.66 dB at ff_1v26_85c
+     - First cut: a 34 um^2 input pair gave 54.93 dB; a longer NMOS cascode (L = 1.2 um) gave 55.3 dB
+       but cost phase margin (57 degrees) and swing (399 mV); moving the sink drain by 10 mV either way
+       gave nothing. Gain boosting of the NMOS cascode is the next attempt.
+   * - ota1_swing
+     - 398.8 mV at ff_1v26_85c
+     - Wider PMOS cascodes and sinks raised it from 299 to 424 mV on the old operating point; on the
+       corrected one it reads 399 mV. The swing staircase's steps of 25 mV set its resolution.
+   * - noise
+     - 62.8 uVrms at ff_1v26_85c
+     - None yet. OTA1's sinks and top sources make 37% of its noise against 21% for the input pair,
+       so their gm relative to the pair is the lever.
