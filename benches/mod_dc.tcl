@@ -59,9 +59,10 @@ proc deck {level folder} {
     foreach file $files {
         lappend lines ".include \"$file\""
     }
-    # The default tolerance with a 5 ns step ceiling takes half the timepoints of reltol 1e-4, which the
-    # whole loop needs to fit its run time. Gear stays: trapezoidal steps made Icarus see time run backwards.
-    lappend lines ".option method=gear reltol=1e-3" \
+    # The default tolerance takes half the timepoints of reltol 1e-4, which the whole loop needs to fit its
+    # run time. With it the comparators' decisions sometimes stalled the step (time step too small); a
+    # 1 ns step ceiling and gmin of 1e-10 carried the failing cases through at little cost in timepoints.
+    lappend lines ".option method=gear reltol=1e-3 gmin=1e-10" \
         "* SUPPLY AND REFERENCE" \
         "vsup vdd 0 $vdd" \
         "vrp vrefp_src 0 $vrefp" "rrp vrefp_src vrefp 50" \
@@ -85,7 +86,7 @@ proc deck {level folder} {
         ".control" \
         "save v(code0) v(code1) v(code2) v(code3) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)\
  v(xdut.xint1.sp) v(xdut.xint1.sn) v(vrefp) v(vrefn) v(vinp) v(vinn) i(vsup) i(vrp) i(vrn)" \
-        "tran 1n $stop 0 5n" \
+        "tran 1n $stop 0 1n" \
         "meas tran isup avg i(vsup) from=$release to=$stop" \
         "meas tran irp avg i(vrp) from=$release to=$stop" \
         "meas tran irn avg i(vrn) from=$release to=$stop" \
