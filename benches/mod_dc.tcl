@@ -51,7 +51,7 @@ foreach file {dac int1 int2 quantizer dwa_logic datsam} {
     lappend files [file join $root spice $file.sp]
 }
 
-proc deck {level folder} {
+proc deck {level folder ceiling} {
     global env vdd files vrefp vrefn vcm period first_edge release stop vcosim
     set half [expr {$period / 2}]
     set lines [list "* mod_dc at $env(SIGNOFF_CORNER), input $level V" \
@@ -60,9 +60,8 @@ proc deck {level folder} {
         lappend lines ".include \"$file\""
     }
     # The default tolerance takes half the timepoints of reltol 1e-4, which the whole loop needs to fit its
-    # run time. With it the comparators' decisions sometimes stalled the step (time step too small); a
-    # 1 ns step ceiling and gmin of 1e-10 carried the failing cases through at little cost in timepoints.
-    lappend lines ".option method=gear reltol=1e-3 gmin=1e-10" \
+    # run time.
+    lappend lines ".option method=gear reltol=1e-3" \
         "* SUPPLY AND REFERENCE" \
         "vsup vdd 0 $vdd" \
         "vrp vrefp_src 0 $vrefp" "rrp vrefp_src vrefp 50" \
@@ -86,7 +85,7 @@ proc deck {level folder} {
         ".control" \
         "save v(code0) v(code1) v(code2) v(code3) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)\
  v(xdut.xint1.sp) v(xdut.xint1.sn) v(vrefp) v(vrefn) v(vinp) v(vinn) i(vsup) i(vrp) i(vrn)" \
-        "tran 1n $stop 0 1n" \
+        "tran 1n $stop 0 $ceiling" \
         "meas tran isup avg i(vsup) from=$release to=$stop" \
         "meas tran irp avg i(vrp) from=$release to=$stop" \
         "meas tran irn avg i(vrn) from=$release to=$stop" \
@@ -110,27 +109,45 @@ proc deck {level folder} {
 }
 
 # JOBS
-# One ngspice a level, all at once, each in its own folder.
+# One ngspice a level, all at once, each in its own folder. A run that stops with a time step too small
+# is run again with a lower step ceiling, up to three times: the stall hits a comparator decision that
+# depends on the step sequence, mostly while the loop starts, and a new sequence passes it.
+set ceilings {1n 0.8n 0.6n}
 set running 0
 array set status {}
-proc finished {level handle} {
-    global running status
-    if {[eof $handle]} {
-        fconfigure $handle -blocking 1
-        set status($level) [expr {[catch {close $handle} message] ? "failed: $message" : "ok"}]
-        incr running -1
-    } else {
-        read $handle
-    }
-}
-foreach level $levels {
+array set attempt {}
+proc launch {level} {
+    global env running attempt ceilings
     set folder [file join $env(SIGNOFF_DIR) level_$level]
     file mkdir $folder
-    set path [deck $level $folder]
+    deck $level $folder [lindex $ceilings $attempt($level)]
     set handle [open "|sh -c {cd [list $folder] && exec ngspice -b deck.sp > run.log 2>&1}" r]
     fconfigure $handle -blocking 0
     fileevent $handle readable [list finished $level $handle]
     incr running
+}
+proc finished {level handle} {
+    global env running status attempt ceilings
+    if {![eof $handle]} {
+        read $handle
+        return
+    }
+    fconfigure $handle -blocking 1
+    set status($level) [expr {[catch {close $handle} message] ? "failed: $message" : "ok"}]
+    set log [file join $env(SIGNOFF_DIR) level_$level run.log]
+    set handle [open $log]
+    set stalled [regexp {Timestep too small} [read $handle]]
+    close $handle
+    if {$stalled && $attempt($level) + 1 < [llength $ceilings]} {
+        file rename -force $log $log.[incr attempt($level)]
+        puts "level $level: time step too small, run again with a [lindex $ceilings $attempt($level)]s step ceiling"
+        launch $level
+    }
+    incr running -1
+}
+foreach level $levels {
+    set attempt($level) 0
+    launch $level
 }
 while {$running > 0} {
     vwait running
