@@ -116,24 +116,27 @@ set ceilings {1n 0.8n 0.6n}
 set running 0
 array set status {}
 array set attempt {}
+array set reply {}
 proc launch {level} {
-    global env running attempt ceilings
+    global env running attempt ceilings reply
     set folder [file join $env(SIGNOFF_DIR) level_$level]
     file mkdir $folder
     deck $level $folder [lindex $ceilings $attempt($level)]
-    set handle [open "|sh -c {cd [list $folder] && exec ngspice -b deck.sp > run.log 2>&1}" r]
+    # The shell stays until ngspice ends and then reports its exit code, so the pipe closes only then.
+    set handle [open "|sh -c {cd [list $folder] && ngspice -b deck.sp > run.log 2>&1; echo exit \$?}" r]
     fconfigure $handle -blocking 0
     fileevent $handle readable [list finished $level $handle]
+    set reply($level) ""
     incr running
 }
 proc finished {level handle} {
-    global env running status attempt ceilings
+    global env running status attempt ceilings reply
+    append reply($level) [read $handle]
     if {![eof $handle]} {
-        read $handle
         return
     }
-    fconfigure $handle -blocking 1
-    set status($level) [expr {[catch {close $handle} message] ? "failed: $message" : "ok"}]
+    close $handle
+    set status($level) [expr {[string trim $reply($level)] eq "exit 0" ? "ok" : "failed: [string trim $reply($level)]"}]
     set log [file join $env(SIGNOFF_DIR) level_$level run.log]
     set handle [open $log]
     set stalled [regexp {Timestep too small} [read $handle]]

@@ -67,5 +67,16 @@ First whole-loop run
      - 17 s
 
 The CPU figures of the short runs were taken with two to four runs sharing the machine, so they are
-good to about 20%. mod_dc now uses trapezoidal integration at reltol 1e-3 with a 5 ns step ceiling;
-the block benches keep gear at 1e-4.
+good to about 20%. Trapezoidal integration was dropped again: with it Icarus saw the time run backwards
+in the cosimulation. mod_dc uses gear at reltol 1e-3 with a 1 ns step ceiling; the block benches keep
+gear at 1e-4.
+
+At that tolerance some level jobs stopped with a time step too small at a comparator decision, four of
+nine in each of three CI runs, mostly within the first seven cycles. The stall depends on the step
+sequence (the same deck run to another stop time passes the same point), so mod_dc runs such a level
+again with a step ceiling of 0.8 ns, then 0.6 ns, and fails if the third run stalls too. That does not
+cure every case: the 0 V level at ss_1v14_m40c stalls at 417 ns with a 1 ns ceiling and at 17 ns with
+0.8 and 0.6 ns, all inside reset. During reset the OTA outputs sit near 1.1 V, because the CMFB node is
+held at vbn, about 7 mV below its working value, so the comparators decide on y with a common mode far
+from 0.6 V; the comparators' self-timed reset is the other suspect. A comparator with fewer devices is
+also the main lever on the run time.

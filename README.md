@@ -24,10 +24,27 @@ Cf2 = 200 fF.
 
 ## Results
 
-Each figure is from the schematic (the core is not drawn yet) and names the run that made it. A run is
-`signoff sim signoff/datsam.toml BENCH --corner CORNER` on this tree unless the table says otherwise.
+The figures below come from one CI run (`make check`, 2026-12-20, commit e8b3845), all on the schematic,
+since the core is not drawn yet. Phase margins are the worse of the two held phases.
 
-RESULTS_TABLE
+| Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Status |
+|---|---|---|---|---|---|
+| ota1.dc_gain_db | at least 55 | 55.55 | 56.45 | 54.66 | missed at ff |
+| ota1.pm_deg | at least 60 | 65.2 | 65.4 | 62.6 | met |
+| ota1.cm_pm_deg | at least 45 | 108.4 | 103.8 | 114.9 | met |
+| ota1.swing_mv | at least 400 | 548.5 | 598.6 | 398.8 | missed at ff |
+| ota2.pm_deg | at least 60 | 76.2 | 77.7 | 74.8 | met |
+| ota2.cm_pm_deg | at least 45 | 95.1 | 94.1 | 96.3 | met |
+| ota2.swing_mv | at least 400 | 544.1 | 594.3 | 419.4 | met |
+| int1_settle.settle_ns | at most 40 (30 stretch) | 14.3 | 19.0 | 11.0 | met |
+| noise.inband_uvrms (estimate from .noise and kT/C) | at most 60 | 55.5 | 47.8 | 62.8 | missed at ff |
+| comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | COMP_SIGMA | | | met |
+| comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | COMPLOW_SIGMA | | | met |
+| bias.startup_us, later of the two cells | at most 10 | 0 | 0 | 0 | met |
+| bias.vcmi_mv (project row) | 150 to 400 | 245.7 | 185.1 | 310.8 | met |
+| sample.residue_pct (project row) | at most 0.01 | SAMPLE_TT | SAMPLE_SS | SAMPLE_FF | SAMPLE_STATUS |
+| logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met |
+MODDC_ROWS
 
 Figures that need long records (SNDR, the test-mode spur) will come from the real-number model, which
 is not built yet. The rows that are not met, and the parts not built, are listed in signoff/pending,
@@ -46,9 +63,14 @@ which CI prints.
 | code[3:0] | out | output code 0 to 8, registered at the end of each phase 2 |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
+In the transistor benches the DWA logic runs as rtl/dwa.sv inside ngspice's d_cosim, compiled by
+Verilator (ngspice's vlnggen). Icarus through d_cosim stopped the whole loop with a time step too small
+whenever the analog solver stepped back after a logic event; the logic's own bench and reset test run
+in Icarus.
+
 ## Tools
 
-The project needs ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, Tcl with
+The project needs ngspice 45, xschem, Icarus Verilog, Verilator with g++, the IHP SG13G2 kit under PDK_ROOT, Tcl with
 tcllib, and `signoff`, the sign-off command installed on the chip machine. signoff runs the benches at
 the corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
