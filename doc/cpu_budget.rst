@@ -80,3 +80,13 @@ cure every case: the 0 V level at ss_1v14_m40c stalls at 417 ns with a 1 ns ceil
 held at vbn, about 7 mV below its working value, so the comparators decide on y with a common mode far
 from 0.6 V; the comparators' self-timed reset is the other suspect. A comparator with fewer devices is
 also the main lever on the run time.
+
+CI runs
+-------
+
+In the CI run of commit e8b3845 (``make check``, nine level jobs at once with the block benches on eight
+cores), the -0.4 V level at tt_1v20_27c ran 90 cycles in 2920 s of analysis before a stall at 9.0 us:
+79321 timepoints, 880 a cycle, 32 s a cycle. The other tt levels were still running after 65 min. A level
+job therefore needs more than an hour under CI load, against the plan's 15 min. The mod_dc bench now
+stops at 45 min, which fails its rows visibly (they are on the pending list) and bounds CI at about
+50 min; that bound is an estimate, since no whole CI run finished with it during this session.

@@ -44,6 +44,13 @@ Whole loop
      - The transistor benches load the logic as a Verilator library (build/rtl/dwa_cosim.so, made by
        ngspice's vlnggen from the same sources). The logic bench and its reset test stay in Icarus.
 
+   * - In the first cycles after reset y reached 699 mV and x1 380 mV at tt_1v20_27c (-0.4 V level of a
+       CI run), against 293 and 277 mV once settled; int2_peak holds every cycle to 400 mV.
+     - The CMFB node is reset to vbn, about 7 mV short of its working value, so the OTA outputs sit near
+       1.1 V in reset and the integrators start with a large common-mode error.
+     - Not fixed yet: let the SC CMFB settle through a longer reset instead of forcing its node, and hold
+       the comparators in reset while rst is high.
+
 Blocks
 ------
 

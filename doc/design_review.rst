@@ -45,7 +45,8 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - high
      - Three concurrent single-thread ngspice jobs, one per level, each from reset. Faults aim at block
        benches.
-     - ``make loop8`` (8 whole-loop cycles at typical), recorded in doc/cpu_budget.rst with the CI wall time.
+     - ``make loop8`` (8 whole-loop cycles at typical) and the CI runs, recorded in doc/cpu_budget.rst. The
+       budget is not met yet (20 to 30 s a cycle), so the mod_dc rows are on the pending list.
    * - R5
      - The ladder's current through the bench's 50 ohm sources lowers the reference by over 1%.
      - medium
