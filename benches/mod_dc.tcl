@@ -108,6 +108,17 @@ proc deck {level folder ceiling} {
     return $path
 }
 
+# Whole text of a file, or nothing where there is none.
+proc text_of {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # JOBS
 # One ngspice a level, all at once, each in its own folder. A run that stops with a time step too small
 # is run again with a lower step ceiling, up to three times: the stall hits a comparator decision that
@@ -138,9 +149,7 @@ proc finished {level handle} {
     close $handle
     set status($level) [expr {[string trim $reply($level)] eq "exit 0" ? "ok" : "failed: [string trim $reply($level)]"}]
     set log [file join $env(SIGNOFF_DIR) level_$level run.log]
-    set handle [open $log]
-    set stalled [regexp {Timestep too small} [read $handle]]
-    close $handle
+    set stalled [regexp {Timestep too small} [text_of $log]]
     if {$stalled && $attempt($level) + 1 < [llength $ceilings]} {
         file rename -force $log $log.[incr attempt($level)]
         puts "level $level: time step too small, run again with a [lindex $ceilings $attempt($level)]s step ceiling"
@@ -168,11 +177,7 @@ set reference {}
 foreach level $levels {
     set folder [file join $env(SIGNOFF_DIR) level_$level]
     set log [file join $folder run.log]
-    set text [expr {[file exists $log] ? [read [set handle [open $log]]] : ""}]
-    if {[info exists handle]} {
-        close $handle
-        unset handle
-    }
+    set text [text_of $log]
     if {$status($level) ne "ok" || [regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)} $text line]} {
         puts stderr "mod_dc: level $level: ngspice $status($level) [expr {[info exists line] ? $line : ""}]; see $log"
         incr failed
