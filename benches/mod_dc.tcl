@@ -20,7 +20,9 @@ if {![file exists $vcosim]} {
 set levels {-0.4 0 0.4}
 set period 100e-9
 set first_edge 10e-9          ;# first rising clock edge
-set reset_cycles 5
+# The CMFB keeps running in reset and brings both OTAs' output common mode from where the operating point
+# leaves it to within 70 mV of vcm in 16 cycles at every corner, as the datasheet asks of rst_n.
+set reset_cycles 16
 set settle_cycles 16
 set counted_cycles 128
 if {[info exists env(DATSAM_MOD_DC_CYCLES)]} {
@@ -59,9 +61,9 @@ proc deck {level folder ceiling} {
     foreach file $files {
         lappend lines ".include \"$file\""
     }
-    # The default tolerance takes half the timepoints of reltol 1e-4, which the whole loop needs to fit its
+    # reltol 2e-3 takes a third of the timepoints of reltol 1e-4, which the whole loop needs to fit its
     # run time.
-    lappend lines ".option method=gear reltol=1e-3" \
+    lappend lines ".option method=gear reltol=2e-3" \
         "* SUPPLY AND REFERENCE" \
         "vsup vdd 0 $vdd" \
         "vrp vrefp_src 0 $vrefp" "rrp vrefp_src vrefp 50" \
@@ -123,7 +125,7 @@ proc text_of {path} {
 # One ngspice a level, all at once, each in its own folder. A run that stops with a time step too small
 # is run again with a lower step ceiling, up to three times: the stall hits a comparator decision that
 # depends on the step sequence, mostly while the loop starts, and a new sequence passes it.
-set ceilings {1n 0.8n 0.6n}
+set ceilings {2n 1n 0.6n}
 set running 0
 array set status {}
 array set attempt {}

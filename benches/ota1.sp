@@ -23,7 +23,7 @@ rp2 h2 p2 50
 rp2b h2b p2b 50
 
 * OTA UNDER TEST
-xota gp gn outp outn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b 0 vdd 0 ota1
+xota gp gn outp outn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b vdd 0 ota1
 
 * LOOP BREAK
 * Zero-volt probes between the summing nodes and the OTA gates carry the injections for

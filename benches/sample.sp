@@ -15,8 +15,9 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 130n 0 130.5n {vdd})
 rrst rst_src rst_n 50
 xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 phasegen
-* The non-overlap latch has no operating point at the slow corner without a hint; clk starts low.
-.nodeset v(xclk.fb1)=0 v(xclk.fb2)={vdd}
+* The run starts from power-up (uic: every node at 0 V, the supplies on), because the operating point at
+* ss_1v14_m40c fails on small changes of the netlist. The non-overlap latch starts set; clk starts low.
+.ic v(xclk.fb1)=0 v(xclk.fb2)={vdd}
 xbias vbp vbpc vbnc vbn vcmi vdd 0 bias
 
 * INPUTS
@@ -36,15 +37,15 @@ rlo lo_src lo 50
 xb1 in1 g1 p1d p1db vdd 0 bootsw
 xd1 hi p2d p2db gpp1 gpn1 gnp1 gnn1 vdd 0 dacdrv
 xu1 top1 topn1 in1 in1 g1 g1 vrefp vrefn gpp1 gpn1 gnp1 gnn1 vdd 0 dac1slice
-xs1 top1 topn1 sum1 sumn1 vcmi out1 outn1 lo p1 lo lo 0 intsw
+xs1 top1 topn1 sum1 sumn1 vcmi out1 outn1 p1 lo lo hi vdd 0 intsw
 xb2 in2 g2 p1d p1db vdd 0 bootsw
 xd2 hi p2d p2db gpp2 gpn2 gnp2 gnn2 vdd 0 dacdrv
 xu2 top2 topn2 in2 in2 g2 g2 vrefp vrefn gpp2 gpn2 gnp2 gnn2 vdd 0 dac1slice
-xs2 top2 topn2 sum2 sumn2 vcmi out2 outn2 lo p1 lo lo 0 intsw
+xs2 top2 topn2 sum2 sumn2 vcmi out2 outn2 p1 lo lo hi vdd 0 intsw
 xb3 in3 g3 p1d p1db vdd 0 bootsw
 xd3 lo p2d p2db gpp3 gpn3 gnp3 gnn3 vdd 0 dacdrv
 xu3 top3 topn3 in3 in3 g3 g3 vrefp vrefn gpp3 gpn3 gnp3 gnn3 vdd 0 dac1slice
-xs3 top3 topn3 sum3 sumn3 vcmi out3 outn3 lo p1 lo lo 0 intsw
+xs3 top3 topn3 sum3 sumn3 vcmi out3 outn3 p1 lo lo hi vdd 0 intsw
 * The switch's far side is idle here, so give its loose nodes the summing-node wire loads.
 cs1 sum1 0 30f
 cs2 sum2 0 30f
@@ -55,10 +56,19 @@ csn3 sumn3 0 30f
 co1 out1 outn1 50f
 co2 out2 outn2 50f
 co3 out3 outn3 50f
+* The idle outputs sit at mid-supply, as the OTA would hold them, so that they have an operating point.
+vcm vcm_src 0 0.6
+rcm vcm_src vcm 50
+ro1 out1 vcm 1meg
+ro2 out2 vcm 1meg
+ro3 out3 vcm 1meg
+ron1 outn1 vcm 1meg
+ron2 outn2 vcm 1meg
+ron3 outn3 vcm 1meg
 
 .control
 save v(p1) v(in1) v(in2) v(in3) v(xu1.bp) v(xu2.bp) v(xu3.bp)
-tran 0.05n 500n
+tran 0.05n 500n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -18,9 +18,11 @@ Whole loop
    * - After power-up both integrator outputs sat at the supply for about ten cycles (scratch run of
        int1 and int2 at tt_1v20_27c).
      - The SC CMFB's control node has no DC path. The operating point left it at 0.13 V against the
-       0.24 V it needs, and the switched capacitors move it only about 15% of the error each cycle.
-     - Each OTA got an rst input that ties its CMFB node to vbn during reset. The outputs still start
-       about 7 mV of control voltage off, which the CMFB removes within the 16 settle-in cycles.
+       0.24 V it needs, and the switched capacitors move it only a few percent of the error each cycle,
+       since the sinks' gates load it with far more than the CMFB capacitors.
+     - First, each OTA tied its CMFB node to vbn during reset (replaced, see the next row). Now the CMFB
+       keeps running in reset and rst_n is held for 16 cycles, which brings the outputs within 70 mV
+       of vcm at every corner (scratch runs at the three corners).
    * - The whole loop took 54 s a cycle (``make loop8``), so one level job would take over two hours.
      - A 0.2 ns step ceiling from the transient's print step, reltol 1e-4, and 930 devices, of which
        the eight comparators are 336. See doc/cpu_budget.rst.
@@ -43,13 +45,25 @@ Whole loop
        through 1.5 us with the same logic compiled by Verilator.
      - The transistor benches load the logic as a Verilator library (build/rtl/dwa_cosim.so, made by
        ngspice's vlnggen from the same sources). The logic bench and its reset test stay in Icarus.
-
    * - In the first cycles after reset y reached 699 mV and x1 380 mV at tt_1v20_27c (-0.4 V level of a
        CI run), against 293 and 277 mV once settled; int2_peak holds every cycle to 400 mV.
-     - The CMFB node is reset to vbn, about 7 mV short of its working value, so the OTA outputs sit near
-       1.1 V in reset and the integrators start with a large common-mode error.
-     - Not fixed yet: let the SC CMFB settle through a longer reset instead of forcing its node, and hold
-       the comparators in reset while rst is high.
+     - The CMFB node was held at vbn in reset. The sinks are in weak inversion, so a few mV on their
+       gates is a large share of their current: at vbn they were 23% short at tt (the vbn diode ran at
+       1.38 times their density) and the outputs rose to 1.1 V. The output short was a bootstrapped
+       switch on rst, whose capacitor is never charged while rst is high from power-up. At release,
+       Cf carried the common-mode error onto the summing nodes, which fell to 0.03 V.
+     - Two steps. Resizing the vbn diode to 15.2 um (the sinks' density at balance) and holding the
+       outputs at vcm through transmission gates fixed tt, but at ss_1v14_m40c 2 mV of control error
+       still put the outputs at 0.86 V through the weak mid-rail gates, and y reached 794 mV after
+       release (mod_dc at ss); the smaller diode also cost 25 to 50 mV of swing at ff_1v26_85c (ota1,
+       ota2), so it is back at 21 um. Now no node is forced: the CMFB runs through reset and a
+       transmission gate only shorts the outputs p to n (see the first row).
+   * - The loop still took 18 to 21 s a cycle after the first cuts of the run time.
+     - About 60 timepoints for each of ten edge groups a cycle (clock, phases, delayed phases,
+       comparator decisions), at 20 ps steps through each group. The comparators' self-timed early
+       reset added a group of events per comparator.
+     - The comparator resets on its clock (27 devices, not 42), and mod_dc runs at reltol 2e-3 with a
+       2 ns step ceiling: 544 timepoints and about 10 s a cycle at tt with two runs sharing the machine.
 
 Blocks
 ------
@@ -84,7 +98,19 @@ Blocks
      - An always-on weak tail, cascodes on the input drains and 0.1 pF on each tap.
    * - Comparator: nodes collapsing after the decision kicked the taps by 70 mV at reset.
      - The latch nodes were restored only when the clock fell.
-     - A self-timed early reset once the SR latch agrees with the decision.
+     - First a self-timed early reset once the SR latch agreed with the decision (15 devices in each
+       comparator). It added a group of events per comparator to every cycle of the whole loop and was
+       taken out: the comparator resets while clk is low. The taps are then within about 1.5 mV of their
+       value at the next decision (comp at tt_1v20_27c, 100 mV kick, 12 ns time constant), 2.4% of a
+       quantizer step, an error that the loop shapes like the quantizer's own.
+   * - A shared comparator clock, a pulse of 20 ns from each rising edge, left the taps within 0.2 mV,
+       but the whole loop stopped with a time step too small in four of nine level jobs (mod_dc at the
+       three corners, all at the pulse's end, 16 to 27 ns after the edge), also with a weak pull-down
+       that spread the end over a few ns.
+     - The pulse's end resets all eight comparators at once, away from any clock edge. What stalls the
+       solver there was not found.
+     - Taken out again. With the comparators on clk, six level jobs at tt_1v20_27c and ss_1v14_m40c
+       (mod_dc, a run that still held the CMFB node in reset) ran through without a stall.
    * - Comparator: -13.9 mV of offset at ss from the SR latch.
      - A NAND latch directly on the latch nodes loads them by the held state.
      - Inverter buffers and a NOR latch.

@@ -19,8 +19,11 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - Mid-rail switches barely conduct at ss_1v14_m40c: a transmission gate at 0.6 V has both devices in
        subthreshold, about 25 ns on a 125 fF unit, with a signal-dependent residue of percents.
      - high
-     - Every mid-rail switch (vin, x1, the Ci2 short, the reset short) is an NMOS driven by a bootstrap
-       cell (bootsw), VGS about VDD. Switches at VCMI and vrefn are plain NMOS, at vrefp plain PMOS.
+     - Every mid-rail switch that samples (vin, x1, the Ci2 short) is an NMOS driven by a bootstrap cell
+       (bootsw), VGS about VDD. Switches at VCMI and vrefn are plain NMOS, at vrefp plain PMOS. The reset
+       short across the outputs is a transmission gate: a bootstrap on rst is never charged while rst is
+       high from power-up, and the short is static and carries only the differential current of the
+       OTA's offset.
      - Bench ``sample``: one unit's network at 0.35, 0.6 and 0.85 V at every corner, project row
        ``sample_residue``. Bench ``bootsw``: gate drive and time constant at every corner.
    * - R2
@@ -56,7 +59,9 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - A plain short across Cf during reset sets OTA1's input common mode to 0.6 V, above the PMOS pair's
        range at the slow corner.
      - medium
-     - In reset the summing nodes are tied to VCMI and the outputs shorted p to n (intsw), in both integrators.
+     - In reset the summing nodes are tied to VCMI and the outputs shorted p to n (intsw), in both
+       integrators. The CMFB keeps running in reset, so the outputs' common mode, and through Cf the
+       summing nodes', is the working one at release; rst_n is held low for 16 cycles.
      - ``mod_dc`` prints OTA1's input common mode at the first counted cycle at every corner.
    * - R7
      - With a -6 dBFS tone the end units of the thermometer order rarely toggle, so a tester misses two of

@@ -4,7 +4,7 @@ xbias vbp vbpc vbnc vbn vcmi vdd vss bias
 
 * OTA
 * sp collects the p-side units and feeds the inverting input, so x1p rises with vinp.
-xota sn sp x1p x1n vcm vbp vbpc vbnc vbn p1 p1b p2 p2b rst vdd vss ota1
+xota sn sp x1p x1n vcm vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss ota1
 
 * FEEDBACK
 * Cf1 = 4 pF per side, so Cs1/Cf1 = 0.25; top plate on the summing node.
@@ -12,8 +12,7 @@ xcfp sp x1p cap_cmim w=51.6u l=51.6u m=1
 xcfn sn x1n cap_cmim w=51.6u l=51.6u m=1
 
 * SWITCHES
-xsw topp topn sp sn vcmi x1p x1n grst p1 p2 rst vss intsw
-xbrst x1p grst rst rstb vdd vss bootsw
+xsw topp topn sp sn vcmi x1p x1n p1 p2 rst rstb vdd vss intsw
 
 * WIRE LOADS
 xwsp sp vss cparasitic C=30f

@@ -6,7 +6,7 @@
 xbias vbp vbpc vbnc vbn vcmi vdd vss bias
 
 * OTA
-xota sn sp yp yn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b rst vdd vss ota2
+xota sn sp yp yn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss ota2
 
 * FEEDBACK
 * Cf2 = 200 fF per side.
@@ -14,8 +14,7 @@ xcfp sp yp cap_cmim w=11.5u l=11.5u m=1
 xcfn sn yn cap_cmim w=11.5u l=11.5u m=1
 
 * SWITCHES
-xsw topp topn sp sn vcmi yp yn grst p1 p2 rst vss intsw
-xbrst yp grst rst rstb vdd vss bootsw
+xsw topp topn sp sn vcmi yp yn p1 p2 rst rstb vdd vss intsw
 
 * X1 SAMPLING
 * The DAC units sample x1 beside Ci2, so x1 sees (200 + 200)/200 = 2 and the DAC 200/200 = 1.

@@ -15,7 +15,7 @@ xcomp6 yp yn t21 t11 clk th6 vdd vss comp
 xcomp7 yp yn t23 t9  clk th7 vdd vss comp
 
 * WIRE LOADS
-* The y lines run past all eight comparators, and each tap line reaches two of them.
+* The y lines and the clock run past all eight comparators, and each tap line reaches two of them.
 xwyp yp vss cparasitic c=20f
 xwyn yn vss cparasitic c=20f
 xwt9  t9  vss cparasitic c=5f

@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 920 230 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l43 lab=vbn}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l45 lab=vss}
-T {density of the OTA sinks} 940 190 0 0 0.2 0.2 {}
+T {CMFB reference: the OTA outputs settle a few mV above vcm; at the sinks own density (15.2 um) the swing at ff_1v26_85c fell by 25 to 50 mV} 940 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M10 l=1u w=6.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l47 lab=vbp}

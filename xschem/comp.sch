@@ -83,27 +83,28 @@ C {devices/lab_pin.sym} 320 -330 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l44 lab=vdd}
 T {as M7} 340 -320 0 0 0.2 0.2 {}
 T {RESET} 600 -360 0 0 0.3 0.3 {}
+T {Reset while clk is low. The kick of the input drains at reset reaches the taps half a period before the next decision.} 600 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l45 lab=xa}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l46 lab=release}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l46 lab=clk}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l48 lab=vdd}
 T {short, restores xa in a few ns} 640 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l49 lab=xb}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l50 lab=release}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l50 lab=clk}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l52 lab=vdd}
 T {as M9} 940 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l53 lab=da}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l54 lab=release}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l54 lab=clk}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l56 lab=vdd}
 T {carries the tail current in reset} 640 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -170 0 0 {name=l57 lab=db}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l58 lab=release}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l58 lab=clk}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 920 -200 0 0 {name=l60 lab=vdd}
 T {as M11} 940 -220 0 0 0.2 0.2 {}
@@ -182,95 +183,3 @@ C {devices/lab_pin.sym} 2180 200 0 0 {name=l106 lab=out}
 C {devices/lab_pin.sym} 2220 230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l108 lab=vss}
 T {as M18} 2240 180 0 0 0.2 0.2 {}
-T {EARLY RESET} 0 360 0 0 0.3 0.3 {}
-T {Once the SR latch holds the decision, done falls and the latch returns to reset for the rest of the cycle. The input devices then take back their channel charge right after the decision, so the ladder taps settle long before the next edge.} 0 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l109 lab=done}
-C {devices/lab_pin.sym} -20 420 0 0 {name=l110 lab=clk}
-C {devices/lab_pin.sym} 20 390 0 0 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 20 420 0 0 {name=l112 lab=vdd}
-T {arms done while clk is low} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 420 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 390 0 0 {name=l113 lab=done}
-C {devices/lab_pin.sym} 280 420 0 0 {name=l114 lab=set}
-C {devices/lab_pin.sym} 320 450 0 0 {name=l115 lab=d1}
-C {devices/lab_pin.sym} 320 420 0 0 {name=l116 lab=vss}
-T {minimum, fires only once out agrees} 340 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 280 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l117 lab=d1}
-C {devices/lab_pin.sym} 280 280 0 0 {name=l118 lab=out}
-C {devices/lab_pin.sym} 320 310 0 0 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 320 280 0 0 {name=l120 lab=vss}
-T {as M41} 340 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 390 0 0 {name=l121 lab=done}
-C {devices/lab_pin.sym} 580 420 0 0 {name=l122 lab=reset}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l123 lab=d2}
-C {devices/lab_pin.sym} 620 420 0 0 {name=l124 lab=vss}
-T {as M41} 640 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l125 lab=d2}
-C {devices/lab_pin.sym} 580 280 0 0 {name=l126 lab=outb}
-C {devices/lab_pin.sym} 620 310 0 0 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l128 lab=vss}
-T {as M41} 640 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 590 0 0 {name=l129 lab=doneb}
-C {devices/lab_pin.sym} -20 560 0 0 {name=l130 lab=done}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 20 560 0 0 {name=l132 lab=vdd}
-T {minimum inverter} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 560 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l133 lab=doneb}
-C {devices/lab_pin.sym} 280 560 0 0 {name=l134 lab=done}
-C {devices/lab_pin.sym} 320 590 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 320 560 0 0 {name=l136 lab=vss}
-T {minimum inverter} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 560 0 0 {name=M45 l=1u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 590 0 0 {name=l137 lab=done}
-C {devices/lab_pin.sym} 580 560 0 0 {name=l138 lab=doneb}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l139 lab=vdd}
-C {devices/lab_pin.sym} 620 560 0 0 {name=l140 lab=vdd}
-T {weak keeper, loses to M41 and M42} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 560 0 0 {name=M46 l=1u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 530 0 0 {name=l141 lab=done}
-C {devices/lab_pin.sym} 880 560 0 0 {name=l142 lab=doneb}
-C {devices/lab_pin.sym} 920 590 0 0 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 920 560 0 0 {name=l144 lab=vss}
-T {weak keeper, loses to M40} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 420 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 450 0 0 {name=l145 lab=releaseb}
-C {devices/lab_pin.sym} 1280 420 0 0 {name=l146 lab=clk}
-C {devices/lab_pin.sym} 1320 390 0 0 {name=l147 lab=vdd}
-C {devices/lab_pin.sym} 1320 420 0 0 {name=l148 lab=vdd}
-T {NAND of clk and done, minimum} 1340 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 420 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 450 0 0 {name=l149 lab=releaseb}
-C {devices/lab_pin.sym} 1580 420 0 0 {name=l150 lab=done}
-C {devices/lab_pin.sym} 1620 390 0 0 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 1620 420 0 0 {name=l152 lab=vdd}
-T {as M47} 1640 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 560 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 530 0 0 {name=l153 lab=releaseb}
-C {devices/lab_pin.sym} 1280 560 0 0 {name=l154 lab=clk}
-C {devices/lab_pin.sym} 1320 590 0 0 {name=l155 lab=nr}
-C {devices/lab_pin.sym} 1320 560 0 0 {name=l156 lab=vss}
-T {as M47} 1340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 530 0 0 {name=l157 lab=nr}
-C {devices/lab_pin.sym} 1580 560 0 0 {name=l158 lab=done}
-C {devices/lab_pin.sym} 1620 590 0 0 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 1620 560 0 0 {name=l160 lab=vss}
-T {as M47} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 420 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 450 0 0 {name=l161 lab=release}
-C {devices/lab_pin.sym} 1880 420 0 0 {name=l162 lab=releaseb}
-C {devices/lab_pin.sym} 1920 390 0 0 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 1920 420 0 0 {name=l164 lab=vdd}
-T {drives four reset gates} 1940 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 560 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 530 0 0 {name=l165 lab=release}
-C {devices/lab_pin.sym} 1880 560 0 0 {name=l166 lab=releaseb}
-C {devices/lab_pin.sym} 1920 590 0 0 {name=l167 lab=vss}
-C {devices/lab_pin.sym} 1920 560 0 0 {name=l168 lab=vss}
-T {as M51} 1940 540 0 0 0.2 0.2 {}

@@ -39,21 +39,28 @@ C {devices/lab_pin.sym} 220 10 0 0 {name=l21 lab=sumn}
 C {devices/lab_pin.sym} 180 40 0 0 {name=l22 lab=rst}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=vcmi}
 C {devices/lab_pin.sym} 220 40 0 0 {name=l24 lab=vss}
-T {output short at mid-rail: gate bootstrapped from outp, 2u} 400 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {outputs shorted p to n while rst is high: a transmission gate, as the outputs sit at mid-rail; it carries only differential current, since the CMFB keeps running in reset, so 1u} 400 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 10 0 0 {name=l25 lab=outn}
-C {devices/lab_pin.sym} 380 40 0 0 {name=l26 lab=grst}
+C {devices/lab_pin.sym} 380 40 0 0 {name=l26 lab=rst}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l27 lab=outp}
 C {devices/lab_pin.sym} 420 40 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 10 0 0 {name=l29 lab=outn}
+C {devices/lab_pin.sym} 580 40 0 0 {name=l30 lab=rstb}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l31 lab=outp}
+C {devices/lab_pin.sym} 620 40 0 0 {name=l32 lab=vdd}
+T {as M7} 640 20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=topp}
 C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=topn}
 C {devices/iopin.sym} -200 -260 0 0 {name=p3 lab=sump}
 C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=sumn}
 C {devices/iopin.sym} -200 -220 0 0 {name=p5 lab=vcmi}
-C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=outp}
-C {devices/iopin.sym} -200 -180 0 0 {name=p7 lab=outn}
-C {devices/ipin.sym} -200 -160 0 0 {name=p8 lab=grst}
+C {devices/iopin.sym} -200 -180 0 0 {name=p6 lab=outp}
+C {devices/iopin.sym} -200 -160 0 0 {name=p7 lab=outn}
 C {devices/ipin.sym} -200 -140 0 0 {name=p9 lab=p1}
 C {devices/ipin.sym} -200 -120 0 0 {name=p10 lab=p2}
 C {devices/ipin.sym} -200 -100 0 0 {name=p11 lab=rst}
-C {devices/iopin.sym} -200 -80 0 0 {name=p12 lab=vss}
+C {devices/ipin.sym} -200 -80 0 0 {name=p8 lab=rstb}
+C {devices/iopin.sym} -200 -60 0 0 {name=p14 lab=vdd}
+C {devices/iopin.sym} -200 -40 0 0 {name=p12 lab=vss}

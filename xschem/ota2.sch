@@ -17,7 +17,6 @@ C {devices/ipin.sym} -400 -20 0 0 {name=p10 lab=p1}
 C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=p1b}
 C {devices/ipin.sym} -400 20 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -400 40 0 0 {name=p13 lab=p2b}
-C {devices/ipin.sym} -400 50 0 0 {name=p16 lab=rst}
 C {devices/iopin.sym} -400 60 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p15 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -202,9 +201,3 @@ C {devices/lab_pin.sym} 280 1300 0 0 {name=l131 lab=p2}
 C {devices/lab_pin.sym} 320 1330 0 0 {name=l132 lab=bn}
 C {devices/lab_pin.sym} 320 1300 0 0 {name=l133 lab=vss}
 T {refresh switch to vbn, minimum} 340 1230 0 0 0.2 0.2 {}
-T {CMFB reset: the control node starts at vbn, not where power-up left it} 1940 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1270 0 0 {name=MRS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1240 0 0 {name=l900 lab=cmc}
-C {devices/lab_pin.sym} 1980 1270 0 0 {name=l901 lab=rst}
-C {devices/lab_pin.sym} 2020 1300 0 0 {name=l902 lab=vbn}
-C {devices/lab_pin.sym} 2020 1270 0 0 {name=l903 lab=vss}
