@@ -22,8 +22,10 @@ rin vinn_src vinn 50 noisy=0
 * CLOCKS AND RESET
 * Each period starts in phase 2: p2 high to 46 ns, p2d to 47 ns, p1 high 49 to 95 ns, p1d to 96 ns.
 * Every source sits at its first level at DC, so .op and .noise see phase 2 with reset released.
-* Reset runs from 1.5 to 150 ns. With reset held low, or released after 10 ns, the transient's first
-* step failed with 'timestep too small'; the 150 ns reset starts cleanly at every corner.
+* The transient starts from power-up (uic: every node at 0 V, the supplies on): from the operating point
+* its first step failed with 'timestep too small' at one corner or another whenever the netlist changed.
+* Reset runs from 1.5 ns to 2 us, while the CMFB brings the output common mode in and the summing nodes
+* sit at vcmi; the last two cycles of the following microsecond give the settled values.
 vp1 kp1 0 pulse(0 {vdd} 48.5n 0.5n 0.5n 46n 100n)
 vp1b kp1b 0 pulse({vdd} 0 48.5n 0.5n 0.5n 46n 100n)
 vp1d kp1d 0 pulse(0 {vdd} 49n 0.5n 0.5n 46.5n 100n)
@@ -32,8 +34,8 @@ vp2 kp2 0 pulse({vdd} 0 46n 0.5n 0.5n 51n 100n)
 vp2b kp2b 0 pulse(0 {vdd} 46n 0.5n 0.5n 51n 100n)
 vp2d kp2d 0 pulse({vdd} 0 47n 0.5n 0.5n 51n 100n)
 vp2db kp2db 0 pulse(0 {vdd} 47n 0.5n 0.5n 51n 100n)
-vrst krst 0 pwl(0 0 1n 0 1.5n {vdd} 150n {vdd} 150.5n 0)
-vrstb krstb 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 150n 0 150.5n {vdd})
+vrst krst 0 pwl(0 0 1n 0 1.5n {vdd} 2000n {vdd} 2000.5n 0)
+vrstb krstb 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 2000n 0 2000.5n {vdd})
 rp1 kp1 p1 50 noisy=0
 rp1b kp1b p1b 50 noisy=0
 rp1d kp1d p1d 50 noisy=0
@@ -106,29 +108,29 @@ rtemp celsius 0 1meg noisy=0
 * TRANSIENT
 save v(x1p) v(x1n) v(yp) v(yn) v(xint1.sp) v(xint1.sn) v(xint1.xota.cmc)
 + v(xint2.sp) v(xint2.sn) v(xint2.xota.cmc) v(xint2.bp) v(xint2.gsh) v(celsius)
-tran 0.1n 2.0465u 0 0.5n
+tran 0.1n 3.0465u 0 0.5n uic
 set tranplot = $curplot
 
 * SETTLED VALUES AT THE END OF PHASE 2
 * The last two cycles are read, so drift shows.
 foreach node xint1.sp xint1.sn xint1.xota.cmc x1p x1n xint2.sp xint2.sn xint2.xota.cmc yp yn xint2.bp xint2.gsh
-  meas tran last find v($node) at=2.0455u
-  meas tran before find v($node) at=1.9455u
+  meas tran last find v($node) at=3.0455u
+  meas tran before find v($node) at=2.9455u
   let drift_mv = 1000 * (last - before)
   echo "$node: $&last V, drift $&drift_mv mV over the last cycle"
 end
-meas tran t_sp1 find v(xint1.sp) at=2.0455u
-meas tran t_sn1 find v(xint1.sn) at=2.0455u
-meas tran t_cmc1 find v(xint1.xota.cmc) at=2.0455u
-meas tran t_x1p find v(x1p) at=2.0455u
-meas tran t_x1n find v(x1n) at=2.0455u
-meas tran t_sp2 find v(xint2.sp) at=2.0455u
-meas tran t_sn2 find v(xint2.sn) at=2.0455u
-meas tran t_cmc2 find v(xint2.xota.cmc) at=2.0455u
-meas tran t_yp find v(yp) at=2.0455u
-meas tran t_yn find v(yn) at=2.0455u
-meas tran t_bp find v(xint2.bp) at=2.0455u
-meas tran t_gsh find v(xint2.gsh) at=2.0455u
+meas tran t_sp1 find v(xint1.sp) at=3.0455u
+meas tran t_sn1 find v(xint1.sn) at=3.0455u
+meas tran t_cmc1 find v(xint1.xota.cmc) at=3.0455u
+meas tran t_x1p find v(x1p) at=3.0455u
+meas tran t_x1n find v(x1n) at=3.0455u
+meas tran t_sp2 find v(xint2.sp) at=3.0455u
+meas tran t_sn2 find v(xint2.sn) at=3.0455u
+meas tran t_cmc2 find v(xint2.xota.cmc) at=3.0455u
+meas tran t_yp find v(yp) at=3.0455u
+meas tran t_yn find v(yn) at=3.0455u
+meas tran t_bp find v(xint2.bp) at=3.0455u
+meas tran t_gsh find v(xint2.gsh) at=3.0455u
 let t_ocm1 = (t_x1p + t_x1n) / 2
 let t_ocm2 = (t_yp + t_yn) / 2
 

@@ -1,10 +1,11 @@
 Run time of the whole loop
 ==========================
 
-The whole modulator on transistors is the longest simulation of the project. It holds about 930 devices
+The whole modulator on transistors is the longest simulation of the project. It holds about 790 devices
 (table below), most of them PSP transistors through OSDI, and every one is evaluated at every Newton
-iteration. The plan budgeted 5 s a cycle and 15 min a level job. The first whole-loop runs show that
-the quantizer dominates and that the budget is not met.
+iteration. The plan budgeted 5 s a cycle and 15 min a level job. The loop now takes about 8 s a cycle
+alone and 12 to 16 s with the rest of CI, so the budget is not met; mod_dc fits CI with a time-out of
+120 min.
 
 Device count
 ------------
@@ -14,16 +15,21 @@ Device count
 
    * - Block
      - Devices
-   * - quantizer (eight comparators of 42, ladder of 40)
-     - 376
+   * - quantizer (eight comparators of 27, ladder of 40, one wire load)
+     - 256
    * - DAC (eight drivers of 18, eight units of 8, two bootstraps of 11)
      - 230
-   * - int2 (bias 19, OTA2 34, switches 7, four bootstraps, Ci2, eight units)
-     - 173
+   * - int2 (bias 19, OTA2 32, switches 8, three bootstraps, Ci2, eight units)
+     - 163
    * - phase generator
      - 76
-   * - int1 (bias 19, OTA1 34, switches 7, one bootstrap, Cf1)
-     - 73
+   * - int1 (bias 19, OTA1 32, switches 8, Cf1)
+     - 61
+   * - logic (d_cosim and its bridges)
+     - 4
+
+The first cut had 930: each comparator had 42 devices (a self-timed early reset of 15), and each
+integrator a bootstrapped reset short of 11 and a CMFB reset switch.
 
 First whole-loop run
 --------------------
@@ -68,25 +74,64 @@ First whole-loop run
 
 The CPU figures of the short runs were taken with two to four runs sharing the machine, so they are
 good to about 20%. Trapezoidal integration was dropped again: with it Icarus saw the time run backwards
-in the cosimulation. mod_dc uses gear at reltol 1e-3 with a 1 ns step ceiling; the block benches keep
-gear at 1e-4.
+in the cosimulation.
 
-At that tolerance some level jobs stopped with a time step too small at a comparator decision, four of
-nine in each of three CI runs, mostly within the first seven cycles. The stall depends on the step
-sequence (the same deck run to another stop time passes the same point), so mod_dc runs such a level
-again with a step ceiling of 0.8 ns, then 0.6 ns, and fails if the third run stalls too. That does not
-cure every case: the 0 V level at ss_1v14_m40c stalls at 417 ns with a 1 ns ceiling and at 17 ns with
-0.8 and 0.6 ns, all inside reset. During reset the OTA outputs sit near 1.1 V, because the CMFB node is
-held at vbn, about 7 mV below its working value, so the comparators decide on y with a common mode far
-from 0.6 V; the comparators' self-timed reset is the other suspect. A comparator with fewer devices is
-also the main lever on the run time.
+Where the timepoints go
+-----------------------
 
-CI runs
--------
+In a settled cycle the solver steps at about 20 ps through each group of edges (clock, p2 and p2d
+falling, p1 and p1d rising, the comparator decisions, then the same for the other half cycle), about 60
+timepoints a group, and at the step ceiling in between. ``trtol`` changed nothing, so the steps follow
+the Newton iterations rather than the truncation error. Scratch runs with the 27-device comparator, 15
+cycles at 0 V from reset at tt_1v20_27c (the last two rows 12 cycles at ss_1v14_m40c), two to four runs
+sharing the machine:
 
-In the CI run of commit e8b3845 (``make check``, nine level jobs at once with the block benches on eight
-cores), the -0.4 V level at tt_1v20_27c ran 90 cycles in 2920 s of analysis before a stall at 9.0 us:
-79321 timepoints, 880 a cycle, 32 s a cycle. The other tt levels were still running after 65 min. A level
-job therefore needs more than an hour under CI load, against the plan's 15 min. The mod_dc bench now
-stops at 45 min, which fails its rows visibly (they are on the pending list) and bounds CI at about
-50 min; that bound is an estimate, since no whole CI run finished with it during this session.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Solver settings
+     - Timepoints a cycle
+     - CPU a cycle
+   * - reltol 1e-3, 1 ns ceiling
+     - gear
+     - 740
+     - 12 s
+   * - reltol 2e-3, 2 ns ceiling (mod_dc)
+     - gear
+     - 544
+     - 10 s
+   * - reltol 5e-3, 3 ns ceiling
+     - gear
+     - 347
+     - 6 s
+   * - reltol 2e-3, 2 ns ceiling, ss
+     - gear
+     - 570
+     - 10 s
+   * - reltol 2e-3, 2 ns ceiling, ss
+     - backward Euler (gear, maxord 1)
+     - 2610
+     - 31 s
+
+At reltol 2e-3 x1 and y at the end of each cycle agree with the reltol 1e-3 run to 0.2 mV, and at 5e-3 to
+1.3 mV. mod_dc uses gear at reltol 2e-3 with a 2 ns step ceiling; the block benches keep gear at 1e-4.
+
+Stalls
+------
+
+Some level jobs stop with a time step too small, a stall that depends on the step sequence (the same
+deck run to another stop time, or with another step ceiling, passes the same point). mod_dc therefore
+runs such a level again with a step ceiling of 1 ns, then 0.6 ns, and fails if the third run stalls too.
+The stalls met so far sat at comparator events: decisions under the first cut's self-timed reset, and
+the end of a shared comparator-clock pulse, which stalled four of nine level jobs and was taken out
+(doc/design_notes.rst). With the comparators reset while clk is low, six level jobs at tt_1v20_27c and
+ss_1v14_m40c ran through without a stall.
+
+Level jobs
+----------
+
+In a run of mod_dc at tt_1v20_27c and ss_1v14_m40c (six level jobs and three comparator jobs on eight
+cores, a netlist that still held the CMFB node in reset, 5 reset cycles), each level ran its 155 cycles
+in 1900 to 1962 s of analysis: about 82000 timepoints, 530 a cycle, 12.6 s a cycle. With 16 reset cycles
+a level runs 165 cycles.

@@ -135,6 +135,16 @@ Blocks
    * - Noise bench: operating points fell back to the transient method and left 1 Gohm nodes unsettled.
      - Gate leakage through the anchors.
      - 1 GH inductor anchors, as later in the OTA benches.
+   * - Noise and sample benches: the transient's first step, or the operating point, failed ('timestep
+       too small') after the reset changes, at tt_1v20_27c with one netlist and at ss_1v14_m40c and
+       ff_1v26_85c with the next.
+     - Both decks started from an operating point that holds latches, a bias cell with a start-up branch
+       and, in the noise bench, 1 GH anchors; whether the solver finds it changed with small edits of the
+       netlist (a switch's width, a 1 Mohm resistor on an idle node).
+     - Both start from power-up (uic: every node at 0 V, the supplies on). The noise bench holds reset
+       for 2 us while the CMFB brings the outputs in, then reads the last two cycles of the following
+       microsecond: 47.6, 55.7 and 62.8 uV at ss, tt and ff, as before (scratch runs). The sample bench
+       reads 0.0049% at ss and 0.0042% at tt.
    * - Sample bench: 3.4% residue.
      - It read the plate during the p1 edge, where the top switch's charge injection kicks it.
      - The residue is read 1 ns before the edge: 0.004% at tt.

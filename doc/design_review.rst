@@ -54,7 +54,9 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - The ladder's current through the bench's 50 ohm sources lowers the reference by over 1%.
      - medium
      - 2 kohm segments (8 uA, 0.16%); figures use vrefp - vrefn measured at the pins.
-     - ``comp`` prints ``tap_recovery_ns``; ``mod_dc`` prints the reference at the pins.
+     - ``comp`` follows the taps over one period after a decision; they end about 1.5 mV from their
+       value at the next edge (the comparators reset while clk is low), which its post step reports in
+       place of ``tap_recovery_ns``. ``mod_dc`` prints the reference at the pins.
    * - R6
      - A plain short across Cf during reset sets OTA1's input common mode to 0.6 V, above the PMOS pair's
        range at the slow corner.

@@ -68,7 +68,7 @@ which CI prints.
 | vrefp, vrefn | analog in | 0.85 V and 0.35 V from the bench |
 | vcm | analog in | 0.6 V from the bench, output common mode of both OTAs |
 | clk | in | 10 MHz, 50% duty; phase 1 while high |
-| rst_n | in | low: integrators reset, CMFB control nodes at their bias, DWA pointer and code cleared |
+| rst_n | in | low: integrators reset (summing nodes at VCMI, outputs shorted p to n), DWA pointer and code cleared; the CMFB keeps running. Hold it low for at least 16 clock cycles after power-up, so that the OTAs' output common mode settles |
 | tmode | in | high: DWA bypassed, units used in thermometer order from unit 0 |
 | code[3:0] | out | output code 0 to 8, registered at the end of each phase 2 |
 | vdd, vss | supply | 1.14 to 1.26 V |
