@@ -135,3 +135,11 @@ In a run of mod_dc at tt_1v20_27c and ss_1v14_m40c (six level jobs and three com
 cores, a netlist that still held the CMFB node in reset, 5 reset cycles), each level ran its 155 cycles
 in 1900 to 1962 s of analysis: about 82000 timepoints, 530 a cycle, 12.6 s a cycle. With 16 reset cycles
 a level runs 165 cycles.
+
+CI runs
+-------
+
+In the CI run of commit 91ac4a4 (``.ci/run`` in a fresh clone, nine level jobs at once with the block
+benches on eight cores) every level job ran its 165 cycles without a stall, and the whole run took 65 min,
+against the 35 min that CI should take. mod_dc's time-out is 120 min, so that a level that stalls late and
+runs again still finishes.

@@ -24,37 +24,42 @@ Cf2 = 200 fF.
 
 ## Results
 
-The figures below come from one CI run (`make check`, 2026-12-20, commit e8b3845), all on the schematic,
-since the core is not drawn yet. Phase margins are the worse of the two held phases.
+The figures below come from one CI run (`.ci/run` in a fresh clone, 2026-12-21, commit 91ac4a4, 65 min on
+eight cores), all on the schematic, since the core is not drawn yet. The noise bench failed to start at
+ss and ff in that run; its figures come from `signoff sim signoff/datsam.toml noise` at the three corners
+on commit 50995e1, whose only change to a bench is the noise bench's start from power-up. Phase margins
+are the worse of the two held phases.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Status | Source |
 |---|---|---|---|---|---|---|
-| ota1.dc_gain_db | at least 55 | 55.55 | 56.45 | 54.66 | missed at ff | schematic |
+| ota1.dc_gain_db | at least 55 | 55.54 | 56.45 | 54.66 | missed at ff | schematic |
 | ota1.pm_deg | at least 60 | 65.2 | 65.4 | 62.6 | met | schematic |
 | ota1.cm_pm_deg | at least 45 | 108.4 | 103.8 | 114.9 | met | schematic |
 | ota1.swing_mv | at least 400 | 548.5 | 598.6 | 398.8 | missed at ff | schematic |
 | ota2.pm_deg | at least 60 | 76.2 | 77.7 | 74.8 | met | schematic |
 | ota2.cm_pm_deg | at least 45 | 95.1 | 94.1 | 96.3 | met | schematic |
-| ota2.swing_mv | at least 400 | 544.1 | 594.3 | 419.4 | met | schematic |
-| int1_settle.settle_ns | at most 40 (30 stretch) | 14.3 | 19.0 | 11.0 | met | schematic |
-| noise.inband_uvrms (estimate from .noise and kT/C on the schematic) | at most 60 | 55.5 | 47.8 | 62.8 | missed at ff | schematic |
-| comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | 5.79 | | | met | schematic |
-| comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | 5.39 | | | met | schematic |
+| ota2.swing_mv | at least 400 | 544.1 | 594.3 | 419.5 | met | schematic |
+| int1_settle.settle_ns | at most 40 (30 stretch) | 14.4 | 18.8 | 11.3 | met | schematic |
+| noise.inband_uvrms (estimate from .noise and kT/C on the schematic) | at most 60 | 55.7 | 47.6 | 62.8 | missed at ff | schematic, signoff sim |
+| comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | 5.02 | | | met | schematic |
+| comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | 5.46 | | | met | schematic |
 | bias.startup_us, later of the two cells | at most 10 | 0 | 0 | 0 | met | schematic |
 | bias.vcmi_mv (project row) | 150 to 400 | 245.7 | 185.1 | 310.8 | met | schematic |
-| sample.residue_pct (project row) | at most 0.01 | 0.0044 | 0.0025 | 0.0058 | met | schematic |
+| sample.residue_pct (project row) | at most 0.01 | 0.0042 | 0.0049 | 0.0047 | met | schematic |
 | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met | RTL in Icarus |
-| mod_dc: gain_error_pct, code_error_pct, int1_peak_mv, int2_peak_mv, power_mw | see the specification | not measured | not measured | not measured | pending | schematic |
+| mod_dc.gain_error_pct | at most 2 | 0.061 | (0.170) | (0.046) | met | schematic |
+| mod_dc.code_error_pct | at most 2 | 0.024 | 0.117 | 0.098 | met | schematic |
+| mod_dc.int1_peak_mv | at most 400 | 276.5 | 278.3 | 272.7 | met | schematic |
+| mod_dc.int2_peak_mv | at most 400 | 311.4 | 305.4 | 305.4 | met | schematic |
+| mod_dc.power_mw | at most 2.6 | 0.83 | (0.56) | (1.20) | met | schematic |
 
-The whole modulator runs on transistors (mod_dc), but not yet to the end of its 144 cycles within the
-bench's 45 min limit: it takes 20 to 30 s a cycle under CI load, and some level jobs stall with a time
-step too small at a comparator decision (doc/cpu_budget.rst). In that CI run the -0.4 V level at
-tt_1v20_27c ran 90 cycles before such a stall. Over 64 cycles after its 16 settle-in cycles its mean
-code was 0.797 against an ideal of about 0.795 (0.03% of full scale), x1 peaked at 277 mV and y at
-293 mV. In the cycles just after reset, while the output common mode recovers, y reached 699 mV, which
-would miss the int2_peak row. A two-cycle run at tt_1v20_27c
-(`DATSAM_MOD_DC_CYCLES="0 2"`, outside CI) drew 0.93 mW and gave a mean code corrected by x1 of 3.97
-against 4.00 at 0 V.
+Figures in brackets are printed by the bench at corners where the row does not judge them.
+
+The whole modulator converts on transistors at every corner: in each of the three level jobs (-0.4, 0
+and +0.4 V differential) it runs 16 reset cycles, 16 settle-in cycles and 128 counted cycles. At
+tt_1v20_27c the mean codes were 0.797, 4.000 and 7.203 against 0.795, 4.000 and 7.205 for a reference
+of 0.4992 V at the pins. A level job takes about an hour in CI and an estimated 25 min alone (165 cycles
+at 8 to 10 s, doc/cpu_budget.rst); none stalled in that run.
 
 Figures that need long records (SNDR, the test-mode spur) will come from the real-number model, which
 is not built yet. The rows that are not met, and the parts not built, are listed in signoff/pending,
