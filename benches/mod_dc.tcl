@@ -61,7 +61,7 @@ proc deck {level folder ceiling} {
     foreach file $files {
         lappend lines ".include \"$file\""
     }
-    # reltol 2e-3 takes a third of the timepoints of reltol 1e-4, which the whole loop needs to fit its
+    # reltol 2e-3 takes under a third of the timepoints of reltol 1e-4, which the whole loop needs to fit its
     # run time.
     lappend lines ".option method=gear reltol=2e-3" \
         "* SUPPLY AND REFERENCE" \
@@ -123,8 +123,8 @@ proc text_of {path} {
 
 # JOBS
 # One ngspice a level, all at once, each in its own folder. A run that stops with a time step too small
-# is run again with a lower step ceiling, up to three times: the stall hits a comparator decision that
-# depends on the step sequence, mostly while the loop starts, and a new sequence passes it.
+# is run again with a lower step ceiling, up to three times: the stalls met so far sat at comparator
+# events and depended on the step sequence, and a new sequence passed them.
 set ceilings {2n 1n 0.6n}
 set running 0
 array set status {}

@@ -139,7 +139,7 @@ a level runs 165 cycles.
 CI runs
 -------
 
-In the CI run of commit 91ac4a4 (``.ci/run`` in a fresh clone, nine level jobs at once with the block
-benches on eight cores) every level job ran its 165 cycles without a stall, and the whole run took 65 min,
-against the 35 min that CI should take. mod_dc's time-out is 120 min, so that a level that stalls late and
+In the CI runs of commits 91ac4a4 and 8dae874 (``.ci/run`` in a fresh clone, nine level jobs at once with
+the block benches on eight cores) every level job ran its 165 cycles without a stall, and the whole runs
+took 65 and 58 min, against the 35 min that CI should take. mod_dc's time-out is 120 min, so that a level that stalls late and
 runs again still finishes.

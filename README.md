@@ -24,11 +24,9 @@ Cf2 = 200 fF.
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` in a fresh clone, 2026-12-21, commit 91ac4a4, 65 min on
-eight cores), all on the schematic, since the core is not drawn yet. The noise bench failed to start at
-ss and ff in that run; its figures come from `signoff sim signoff/datsam.toml noise` at the three corners
-on commit 50995e1, whose only change to a bench is the noise bench's start from power-up. Phase margins
-are the worse of the two held phases.
+The figures below come from one CI run (`.ci/run` with an empty HOME in a fresh clone, 2026-12-21, commit
+8dae874, 58 min on eight cores), all on the schematic, since the core is not drawn yet. Phase margins are
+the worse of the two held phases.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Status | Source |
 |---|---|---|---|---|---|---|
@@ -40,7 +38,7 @@ are the worse of the two held phases.
 | ota2.cm_pm_deg | at least 45 | 95.1 | 94.1 | 96.3 | met | schematic |
 | ota2.swing_mv | at least 400 | 544.1 | 594.3 | 419.5 | met | schematic |
 | int1_settle.settle_ns | at most 40 (30 stretch) | 14.4 | 18.8 | 11.3 | met | schematic |
-| noise.inband_uvrms (estimate from .noise and kT/C on the schematic) | at most 60 | 55.7 | 47.6 | 62.8 | missed at ff | schematic, signoff sim |
+| noise.inband_uvrms (estimate from .noise and kT/C on the schematic) | at most 60 | 55.5 | 47.6 | 62.8 | missed at ff | schematic |
 | comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | 5.02 | | | met | schematic |
 | comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | 5.46 | | | met | schematic |
 | bias.startup_us, later of the two cells | at most 10 | 0 | 0 | 0 | met | schematic |
