@@ -56,15 +56,6 @@ csn3 sumn3 0 30f
 co1 out1 outn1 50f
 co2 out2 outn2 50f
 co3 out3 outn3 50f
-* The idle outputs sit at mid-supply, as the OTA would hold them, so that they have an operating point.
-vcm vcm_src 0 0.6
-rcm vcm_src vcm 50
-ro1 out1 vcm 1meg
-ro2 out2 vcm 1meg
-ro3 out3 vcm 1meg
-ron1 outn1 vcm 1meg
-ron2 outn2 vcm 1meg
-ron3 outn3 vcm 1meg
 
 .control
 save v(p1) v(in1) v(in2) v(in3) v(xu1.bp) v(xu2.bp) v(xu3.bp)
