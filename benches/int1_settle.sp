@@ -1,7 +1,6 @@
 int1 settling on its largest step
 * The input swaps between +0.5 and -0.5 V every cycle and sel between 0 and all ones, so every
 * integrating phase moves each bottom plate by 0.5 V and x1 by 0.25 V, up and down in turn.
-.include $ROOT/spice/dac.sp
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 
@@ -33,10 +32,10 @@ vsel sel_src 0 pulse(0 {vdd} 429.75n 0.5n 0.5n 99.5n 200n)
 rsel sel_src sel 50
 
 * DUT: int1 with the DAC, loaded by int2
-xdac vinp vinn topp topn sel sel sel sel sel sel sel sel p1d p1db p2d p2db vrefp vrefn
+xint1 vinp vinn x1p x1n vcm vrefp vrefn sel sel sel sel sel sel sel sel
++ p1 p1b p2 p2b p1d p1db p2d p2db rst rstb
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
-+ gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7 vdd 0 dac
-xint1 topp topn x1p x1n vcm p1 p1b p2 p2b rst rstb vdd 0 int1
++ gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7 vdd 0 int1
 xint2 x1p x1n yp yn vcm vrefp vrefn
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7

@@ -49,7 +49,7 @@ set stop [expr {[edge [expr {$window_end + 1}]] + 40e-9}]
 
 # DECKS
 set files {}
-foreach file {dac int1 int2 quantizer dwa_logic datsam} {
+foreach file {int1 int2 quantizer dwa_logic datsam} {
     lappend files [file join $root spice $file.sp]
 }
 

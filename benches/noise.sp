@@ -1,8 +1,6 @@
 DATSAM in-band noise of both integrators in the integrating phase
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an
 * estimate: .noise at each summing node with phase 2 held, sampled and folded once a cycle, plus kT/C.
-.include $ROOT/spice/dac.sp
-.include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
 
 * SUPPLY AND REFERENCES
@@ -55,10 +53,21 @@ vsell sell_src 0 0
 rsell sell_src sell 50 noisy=0
 
 * DUT: int1 with the DAC, loaded by int2
-xdac vinp vinn topp topn selh selh selh selh sell sell sell sell p1d p1db p2d p2db vrefp vrefn
+* The int1 level is written out here, so that the drawn core is a top-level instance whose inner nodes
+* the probes can reach.
+xbias vbp vbpc vbnc vbn vcmi vdd 0 bias
+xcore vinp vinn x1p x1n sp sn sp sn vcm vcmi vbp vbpc vbnc vbn vrefp vrefn
++ p1 p1b p2 p2b p1d p1db rst rstb
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
-+ gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7 vdd 0 dac
-xint1 topp topn x1p x1n vcm p1 p1b p2 p2b rst rstb vdd 0 int1
++ gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7 vdd 0 frontend
+xdrv0 selh p2d p2db gpp0 gpn0 gnp0 gnn0 vdd 0 dacdrv
+xdrv1 selh p2d p2db gpp1 gpn1 gnp1 gnn1 vdd 0 dacdrv
+xdrv2 selh p2d p2db gpp2 gpn2 gnp2 gnn2 vdd 0 dacdrv
+xdrv3 selh p2d p2db gpp3 gpn3 gnp3 gnn3 vdd 0 dacdrv
+xdrv4 sell p2d p2db gpp4 gpn4 gnp4 gnn4 vdd 0 dacdrv
+xdrv5 sell p2d p2db gpp5 gpn5 gnp5 gnn5 vdd 0 dacdrv
+xdrv6 sell p2d p2db gpp6 gpn6 gnp6 gnn6 vdd 0 dacdrv
+xdrv7 sell p2d p2db gpp7 gpn7 gnp7 gnn7 vdd 0 dacdrv
 xint2 x1p x1n yp yn vcm vrefp vrefn
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
@@ -77,11 +86,11 @@ cyn yn 0 300f
 * current, a few hundred pA, unchanged.
 * A CMFB anchor follows its output common mode with an offset, because with the common-mode gain of
 * the OTA a fixed one would leave that common mode far from where the loop holds it.
-lasp1 xint1.sp asp1 1e9
-lasn1 xint1.sn asn1 1e9
+lasp1 sp asp1 1e9
+lasn1 sn asn1 1e9
 vasp1 asp1 0 dc 0.21
 vasn1 asn1 0 dc 0.21
-lacm1 xint1.xota.cmc acm1 1e9
+lacm1 xcore.xota.cmc acm1 1e9
 bocm1 ocm1 0 v = (v(x1p) + v(x1n)) / 2
 eacm1 acm1 kcm1 ocm1 0 1
 vkcm1 kcm1 0 dc -0.37
@@ -106,22 +115,22 @@ rtemp celsius 0 1meg noisy=0
 
 .control
 * TRANSIENT
-save v(x1p) v(x1n) v(yp) v(yn) v(xint1.sp) v(xint1.sn) v(xint1.xota.cmc)
+save v(x1p) v(x1n) v(yp) v(yn) v(sp) v(sn) v(xcore.xota.cmc)
 + v(xint2.sp) v(xint2.sn) v(xint2.xota.cmc) v(xint2.bp) v(xint2.gsh) v(celsius)
 tran 0.1n 3.0465u 0 0.5n uic
 set tranplot = $curplot
 
 * SETTLED VALUES AT THE END OF PHASE 2
 * The last two cycles are read, so drift shows.
-foreach node xint1.sp xint1.sn xint1.xota.cmc x1p x1n xint2.sp xint2.sn xint2.xota.cmc yp yn xint2.bp xint2.gsh
+foreach node sp sn xcore.xota.cmc x1p x1n xint2.sp xint2.sn xint2.xota.cmc yp yn xint2.bp xint2.gsh
   meas tran last find v($node) at=3.0455u
   meas tran before find v($node) at=2.9455u
   let drift_mv = 1000 * (last - before)
   echo "$node: $&last V, drift $&drift_mv mV over the last cycle"
 end
-meas tran t_sp1 find v(xint1.sp) at=3.0455u
-meas tran t_sn1 find v(xint1.sn) at=3.0455u
-meas tran t_cmc1 find v(xint1.xota.cmc) at=3.0455u
+meas tran t_sp1 find v(sp) at=3.0455u
+meas tran t_sn1 find v(sn) at=3.0455u
+meas tran t_cmc1 find v(xcore.xota.cmc) at=3.0455u
 meas tran t_x1p find v(x1p) at=3.0455u
 meas tran t_x1n find v(x1n) at=3.0455u
 meas tran t_sp2 find v(xint2.sp) at=3.0455u
@@ -147,9 +156,9 @@ alter vabp dc = $&t_bp
 alter vagsh dc = $&t_gsh
 op
 set opplot = $curplot
-let h_sp1 = v(xint1.sp)
-let h_sn1 = v(xint1.sn)
-let h_cmc1 = v(xint1.xota.cmc)
+let h_sp1 = v(sp)
+let h_sn1 = v(sn)
+let h_cmc1 = v(xcore.xota.cmc)
 let h_ocm1 = (v(x1p) + v(x1n)) / 2
 let h_sp2 = v(xint2.sp)
 let h_sn2 = v(xint2.sn)
@@ -196,10 +205,10 @@ setplot new
 let sampling = vector(4)
 let sampling[2] = @c.xint2.xci.xcp.c1[capacitance]
 let sampling[3] = @c.xint2.xci.xcn.c1[capacitance]
-let sampling[0] = @c.xdac.xu0.xcp.c1[capacitance] + @c.xdac.xu1.xcp.c1[capacitance] + @c.xdac.xu2.xcp.c1[capacitance] + @c.xdac.xu3.xcp.c1[capacitance]
-let sampling[0] = sampling[0] + @c.xdac.xu4.xcp.c1[capacitance] + @c.xdac.xu5.xcp.c1[capacitance] + @c.xdac.xu6.xcp.c1[capacitance] + @c.xdac.xu7.xcp.c1[capacitance]
-let sampling[1] = @c.xdac.xu0.xcn.c1[capacitance] + @c.xdac.xu1.xcn.c1[capacitance] + @c.xdac.xu2.xcn.c1[capacitance] + @c.xdac.xu3.xcn.c1[capacitance]
-let sampling[1] = sampling[1] + @c.xdac.xu4.xcn.c1[capacitance] + @c.xdac.xu5.xcn.c1[capacitance] + @c.xdac.xu6.xcn.c1[capacitance] + @c.xdac.xu7.xcn.c1[capacitance]
+let sampling[0] = @c.xcore.xu0.xcp.c1[capacitance] + @c.xcore.xu1.xcp.c1[capacitance] + @c.xcore.xu2.xcp.c1[capacitance] + @c.xcore.xu3.xcp.c1[capacitance]
+let sampling[0] = sampling[0] + @c.xcore.xu4.xcp.c1[capacitance] + @c.xcore.xu5.xcp.c1[capacitance] + @c.xcore.xu6.xcp.c1[capacitance] + @c.xcore.xu7.xcp.c1[capacitance]
+let sampling[1] = @c.xcore.xu0.xcn.c1[capacitance] + @c.xcore.xu1.xcn.c1[capacitance] + @c.xcore.xu2.xcn.c1[capacitance] + @c.xcore.xu3.xcn.c1[capacitance]
+let sampling[1] = sampling[1] + @c.xcore.xu4.xcn.c1[capacitance] + @c.xcore.xu5.xcn.c1[capacitance] + @c.xcore.xu6.xcn.c1[capacitance] + @c.xcore.xu7.xcn.c1[capacitance]
 let sampling[2] = sampling[2] + @c.xint2.xu0.xcp.c1[capacitance] + @c.xint2.xu1.xcp.c1[capacitance] + @c.xint2.xu2.xcp.c1[capacitance] + @c.xint2.xu3.xcp.c1[capacitance]
 let sampling[2] = sampling[2] + @c.xint2.xu4.xcp.c1[capacitance] + @c.xint2.xu5.xcp.c1[capacitance] + @c.xint2.xu6.xcp.c1[capacitance] + @c.xint2.xu7.xcp.c1[capacitance]
 let sampling[3] = sampling[3] + @c.xint2.xu0.xcn.c1[capacitance] + @c.xint2.xu1.xcn.c1[capacitance] + @c.xint2.xu2.xcn.c1[capacitance] + @c.xint2.xu3.xcn.c1[capacitance]
@@ -213,7 +222,7 @@ wrdata noise_temp.dat kelvin
 * Each device's integrated share goes to devices_int1.txt and devices_int2.txt.
 delete all
 save all
-noise v(xint1.sp, xint1.sn) vcm dec 20 10 10g 1
+noise v(sp, sn) vcm dec 20 10 10g 1
 print all > devices_int1.txt
 setplot previous
 let psd = onoise_spectrum * onoise_spectrum
