@@ -86,7 +86,7 @@ proc deck {level folder ceiling} {
         "cl0 code0 0 10f" "cl1 code1 0 10f" "cl2 code2 0 10f" "cl3 code3 0 10f" \
         ".control" \
         "save v(code0) v(code1) v(code2) v(code3) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)\
- v(xdut.xint1.sp) v(xdut.xint1.sn) v(vrefp) v(vrefn) v(vinp) v(vinn) i(vsup) i(vrp) i(vrn)" \
+ v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint1.vcmi) v(vrefp) v(vrefn) v(vinp) v(vinn) i(vsup) i(vrp) i(vrn)" \
         "tran 1n $stop 0 $ceiling" \
         "meas tran isup avg i(vsup) from=$release to=$stop" \
         "meas tran irp avg i(vrp) from=$release to=$stop" \
@@ -95,10 +95,10 @@ proc deck {level folder ceiling} {
         "print power_w" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "let x1p = v(xdut.x1p)" "let x1n = v(xdut.x1n)" "let yp = v(xdut.yp)" "let yn = v(xdut.yn)" \
-        "let sump = v(xdut.xint1.sp)" "let sumn = v(xdut.xint1.sn)" \
+        "let sump = v(xdut.xint1.sp)" "let sumn = v(xdut.xint1.sn)" "let vcmi = v(xdut.xint1.vcmi)" \
         "let refp = v(vrefp)" "let refn = v(vrefn)" "let inp = v(vinp)" "let inn = v(vinn)" \
         "let code0 = v(code0)" "let code1 = v(code1)" "let code2 = v(code2)" "let code3 = v(code3)" \
-        "wrdata [file join $folder wave.txt] code0 code1 code2 code3 x1p x1n yp yn sump sumn refp refn inp inn" \
+        "wrdata [file join $folder wave.txt] code0 code1 code2 code3 x1p x1n yp yn sump sumn vcmi refp refn inp inn" \
         "rusage time totiter traniter tranpoints" \
         ".endc" ".end"
     set path [file join $folder deck.sp]
@@ -176,6 +176,7 @@ set peaks1 {}
 set peaks2 {}
 set powers {}
 set reference {}
+set incm_errors {}
 foreach level $levels {
     set folder [file join $env(SIGNOFF_DIR) level_$level]
     set log [file join $folder run.log]
@@ -212,6 +213,7 @@ foreach level $levels {
     # OTA1 input common mode once the first counted cycle has integrated
     set probe [expr {[edge $window_start] + 95e-9}]
     set incm [expr {([wave::at $times [wave::column $table sump] $probe] + [wave::at $times [wave::column $table sumn] $probe]) / 2}]
+    set vcmi [wave::at $times [wave::column $table vcmi] $probe]
 
     lappend means $mean
     lappend corrected $fixed
@@ -220,8 +222,9 @@ foreach level $levels {
     lappend peaks1 [dsm::peak_difference $table x1p x1n $release]
     lappend peaks2 [dsm::peak_difference $table yp yn $release]
     lappend powers $power
-    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV, %s timepoints" \
-        $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {[info exists points] ? $points : "?"}]]
+    lappend incm_errors [expr {$incm - $vcmi}]
+    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints" \
+        $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {1e3 * $vcmi}] [expr {[info exists points] ? $points : "?"}]]
     puts "codes $level: $codes"
 }
 if {$failed} {
@@ -238,3 +241,4 @@ if {[llength $levels] > 1} {
 puts [format "int1_peak_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$peaks1]}]]
 puts [format "int2_peak_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$peaks2]}]]
 puts [format "power_mw = %.4f" [expr {1e3 * [dsm::mean $powers]}]]
+puts [format "incm_error_mv = %.2f" [expr {1e3 * abs([dsm::worst $incm_errors])}]]
