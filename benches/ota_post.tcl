@@ -1,19 +1,24 @@
 source [file join [file dirname [info script]] lib ota.tcl]
 
 set directory $env(SIGNOFF_DIR)
-# Two clock periods of the 10 MHz bench clock.
-set window 200e-9
-# Summing nodes, CMFB node and both outputs, in each held phase.
-set anchored 10
+# Summing nodes, CMFB node and both outputs in each held phase.
+set anchored 5
 
 set status [catch {
-    set rows [ota::read_wrdata [file join $directory ota_tran.dat] 3]
-    lassign [ota::gain_swing [ota::level_means $rows $window]] gain swing
+    set rows [ota::read_wrdata [file join $directory ota_dc.dat] 2]
+    lassign [ota::gain_swing [ota::sweep_levels $rows]] gain swing
     set pairs {}
-    foreach row [ota::read_wrdata [file join $directory ota_anchor.dat] 2] {
-        lappend pairs [lrange $row 1 2]
+    foreach phase {1 2} {
+        set record {}
+        foreach row [ota::read_wrdata [file join $directory ota_anchor_$phase.dat] 2] {
+            lappend record [lrange $row 1 2]
+        }
+        lappend pairs {*}$record
+        if {[llength $record] != $anchored} {
+            error "ota: phase $phase records [llength $record] anchored nodes, expected $anchored"
+        }
     }
-    set anchor [ota::anchor_error $pairs $anchored]
+    set anchor [ota::anchor_error $pairs [expr {2 * $anchored}]]
 } message]
 if {$status} {
     puts stderr $message

@@ -7,7 +7,7 @@ xint1 vinp vinn x1p x1n vcm vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7 vdd vss int1
 
-xint2 x1p x1n yp yn vcm vrefp vrefn
+xint2 x1p x1n yp yn s2p s2n s2p s2n vcm vrefp vrefn
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss int2

@@ -1,12 +1,14 @@
 * Second integrator: OTA2, Ci2, its own DAC units and switches
-.subckt int2 x1p x1n yp yn vcm vrefp vrefn
+* As in the drawn core, each summing node leaves as a network-side port (sp, sn) and a gate-side port
+* (gp, gn), which the level above joins and the loop-gain bench breaks.
+.subckt int2 x1p x1n yp yn sp sn gp gn vcm vrefp vrefn
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 xbias vbp vbpc vbnc vbn vcmi vdd vss bias
 
 * OTA
-xota sn sp yp yn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss ota2
+xota gn gp yp yn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b vdd vss ota2
 
 * FEEDBACK
 * Cf2 = 200 fF per side.

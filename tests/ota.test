@@ -3,17 +3,16 @@ namespace import ::tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] .. benches lib ota.tcl]
 
-# SYNTHETIC STAIRCASE
-# One row every 10 ns; each level is held 500 ns and the output is gain times the sum.
-proc staircase {levels gain} {
+# SYNTHETIC SWEEP
+# The swept summing node falls as the sweep rises, and the output is gain times the difference, clipped
+# at clip.
+proc sweep {gain clip} {
     set rows {}
-    set time 0.0
-    foreach level $levels {
-        for {set k 0} {$k < 50} {incr k} {
-            set sum [expr {$level / $gain}]
-            lappend rows [list $time $level $level $sum]
-            set time [expr {$time + 10e-9}]
-        }
+    for {set k 0} {$k <= 40} {incr k} {
+        set source [expr {0.2 + ($k - 20) * 2e-5}]
+        set sum [expr {0.2 - $source}]
+        set out [expr {max(-$clip, min($clip, $gain * $sum))}]
+        lappend rows [list $source $out $sum]
     }
     return $rows
 }
@@ -21,22 +20,24 @@ proc staircase {levels gain} {
 configure -tmpdir [file join [pwd] [file dirname [info script]] .. build tests]
 file mkdir [temporaryDirectory]
 
-test level-means-1 {each level averaged to its own value} -body {
-    set means [ota::level_means [staircase {0.2 -0.2 0.0} 1000.0] 200e-9]
-    list [llength $means] [lindex $means 0 0] [format %.6f [lindex $means 0 1]] [format %.3e [lindex $means 2 2]]
-} -result {3 -0.200000 -0.200000 2.000e-04}
+test sweep-1 {points come out ordered by summing-node difference} -body {
+    set levels [ota::sweep_levels [sweep 1000.0 1.0]]
+    list [llength $levels] [format %.5f [lindex $levels 0 0]] [format %.3f [lindex $levels 0 1]] \
+        [format %.5f [lindex $levels end 2]]
+} -result {41 -0.00040 -0.400 0.00040}
 
-test level-means-2 {ripple of two whole periods in the window cancels} -body {
-    set rows {}
-    for {set k 0} {$k <= 1000} {incr k} {
-        set time [expr {$k * 1e-9}]
-        set ripple [expr {0.01 * sin(2 * acos(-1) * $time / 100e-9)}]
-        lappend rows [list $time 0.1 [expr {0.1 + $ripple}] 0.0]
-    }
-    lappend rows [list 1.001e-6 0.2 0.2 0.0] [list 1.5e-6 0.2 0.2 0.0]
-    lappend rows [list 1.501e-6 -0.2 -0.2 0.0] [list 2e-6 -0.2 -0.2 0.0]
-    format %.6f [lindex [ota::level_means $rows 200e-9] 1 1]
-} -result 0.100000
+test sweep-2 {a sweep of gain 1000 reads 60 dB, and a clip at 0.3 V sets the swing} -body {
+    lassign [ota::gain_swing [ota::sweep_levels [sweep 1000.0 0.3]]] gain swing
+    list [format %.2f $gain] [format %.1f $swing]
+} -result {60.00 300.0}
+
+test sweep-3 {half the gain reads 6 dB lower} -body {
+    format %.2f [lindex [ota::gain_swing [ota::sweep_levels [sweep 500.0 1.0]]] 0]
+} -result 53.98
+
+test sweep-4 {a sweep of two points is refused} -body {
+    ota::sweep_levels {{0.2 0.0 0.0} {0.2001 -0.1 -0.0001}}
+} -returnCodes error -match glob -result {*a sweep of 2 points}
 
 test gain-swing-1 {linear transfer: 60 dB and the whole staircase as swing} -body {
     set means {}

@@ -37,75 +37,19 @@ proc ota::read_wrdata {path nvectors} {
     return $rows
 }
 
-# AVERAGE EACH STAIRCASE LEVEL
-# rows are {time level out sum}. Each run of constant level is averaged over its last
-# window seconds (a whole number of clock periods, to cancel the switching ripple).
-# Runs shorter than the window are edges and are skipped. Returns {level out sum} per
-# distinct level, ascending.
-proc ota::level_means {rows window} {
-    set runs {}
-    set current {}
-    set tolerance 1e-9
+# LEVELS OF A DC SWEEP
+# rows are {sweep out sum}. Each point is a level of its own, ordered by the summing-node difference;
+# returns {sum out sum} per point, the form that gain_swing takes.
+proc ota::sweep_levels {rows} {
+    if {[llength $rows] < 3} {
+        error "ota: a sweep of [llength $rows] points"
+    }
+    set levels {}
     foreach row $rows {
-        lassign $row time level
-        if {[llength $current] > 0 && abs($level - [lindex $current 0 1]) > $tolerance} {
-            lappend runs $current
-            set current {}
-        }
-        lappend current $row
+        lassign $row sweep out sum
+        lappend levels [list $sum $out $sum]
     }
-    lappend runs $current
-
-    array set out_sum {}
-    array set sum_sum {}
-    array set count {}
-    foreach run $runs {
-        set t_end [lindex $run end 0]
-        set t_begin [expr {$t_end - $window}]
-        if {[lindex $run 0 0] > $t_begin + 1e-15} {
-            continue
-        }
-        set out_area 0.0
-        set sum_area 0.0
-        set previous {}
-        foreach row $run {
-            lassign $row time level out sum
-            if {$time < $t_begin} {
-                set previous $row
-                continue
-            }
-            if {[llength $previous] > 0} {
-                lassign $previous t0 l0 out0 sum0
-                if {$t0 < $t_begin} {
-                    set fraction [expr {($t_begin - $t0) / ($time - $t0)}]
-                    set out0 [expr {$out0 + $fraction * ($out - $out0)}]
-                    set sum0 [expr {$sum0 + $fraction * ($sum - $sum0)}]
-                    set t0 $t_begin
-                }
-                set out_area [expr {$out_area + 0.5 * ($out + $out0) * ($time - $t0)}]
-                set sum_area [expr {$sum_area + 0.5 * ($sum + $sum0) * ($time - $t0)}]
-            }
-            set previous [list $time $level $out $sum]
-        }
-        set key [format %.6f [expr {round([lindex $run 0 1] * 1e6) / 1e6}]]
-        if {![info exists count($key)]} {
-            set out_sum($key) 0.0
-            set sum_sum($key) 0.0
-            set count($key) 0
-        }
-        set out_sum($key) [expr {$out_sum($key) + $out_area / $window}]
-        set sum_sum($key) [expr {$sum_sum($key) + $sum_area / $window}]
-        incr count($key)
-    }
-
-    set means {}
-    foreach key [lsort -real [array names count]] {
-        lappend means [list $key [expr {$out_sum($key) / $count($key)}] [expr {$sum_sum($key) / $count($key)}]]
-    }
-    if {[llength $means] < 3} {
-        error "ota: only [llength $means] staircase levels longer than $window s"
-    }
-    return $means
+    return [lsort -real -index 0 $levels]
 }
 
 # GAIN AND SWING FROM THE LEVEL MEANS
