@@ -85,13 +85,13 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R2 w=0.5u l=107u m=1 b=0 model=rppd body=
 C {devices/lab_pin.sym} 0 490 0 0 {name=l54 lab=xn}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l55 lab=vss}
 T {fold node at 0.25 V} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=M12 l=1u w=6.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=M12 l=1u w=31.25u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l58 lab=vcmi}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l59 lab=vdd}
-T {4 uA into the vcmi resistor} 340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=R3 w=0.5u l=104u m=1 b=0 model=rppd body=vss spiceprefix=X}
+T {20 uA into the vcmi resistor: a 11 kohm source takes the reset transient} 340 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=R3 w=0.5u l=20.8u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 600 490 0 0 {name=l60 lab=vcmi}
 C {devices/lab_pin.sym} 600 550 0 0 {name=l61 lab=vss}
 T {vcmi 0.25 V at tt} 640 450 0 0 0.2 0.2 {}
