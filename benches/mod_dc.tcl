@@ -26,10 +26,13 @@ set reset_cycles 16
 set settle_cycles 16
 set counted_cycles 128
 if {[info exists env(DATSAM_MOD_DC_CYCLES)]} {
-    # Short runs for the CPU budget; signoff never sets this.
-    lassign $env(DATSAM_MOD_DC_CYCLES) settle_cycles counted_cycles
+    # Short runs for the CPU budget and the reset length; signoff never sets this.
+    lassign $env(DATSAM_MOD_DC_CYCLES) settle_cycles counted_cycles reset_length
+    if {$reset_length ne ""} {
+        set reset_cycles $reset_length
+    }
     set levels [lrange $levels 1 1]
-    puts "mod_dc: short run of $settle_cycles + $counted_cycles cycles at 0 V only"
+    puts "mod_dc: short run of $reset_cycles reset, $settle_cycles + $counted_cycles cycles at 0 V only"
 }
 set vrefp 0.85
 set vrefn 0.35

@@ -32,7 +32,9 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - high
      - Each floating node is anchored to the value that a transient of the same deck settled to. The
        anchors are 1 GH inductors rather than 1 Gohm resistors: gate leakage through 1 Gohm still moved
-       the operating point by up to 0.24 V at ff. DC gain and swing come from the transient.
+       the operating point by up to 0.24 V at ff. Since the OTAs are measured in their own networks, DC
+       gain and swing come from a DC sweep of one anchored summing node in the held integrating phase,
+       around the checked operating point (see R17).
      - Benches ``ota1``, ``ota2`` and ``noise`` print ``anchor_mv`` over the summing nodes, the CMFB node
        and the outputs, held to 5 mV by project rows; tests/ota.test feeds the check a 6 mV error, which
        must fail.
