@@ -44,3 +44,9 @@ check: test
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Each block's shortest bench once at every crossing of the supply, temperature and
+# process ranges, two runs at a time. Outside CI: about ten minutes.
+.PHONY: crossings
+crossings: all
+	tclsh scripts/crossings.tcl
