@@ -145,6 +145,17 @@ Blocks
        for 2 us while the CMFB brings the outputs in, then reads the last two cycles of the following
        microsecond: 47.6, 55.7 and 62.8 uV at ss, tt and ff, as before (scratch runs). The sample bench
        reads 0.0049% at ss and 0.0042% at tt.
+   * - OTA benches: the first cut's OTA1 read 2.6 dB more DC gain in its own network (DC sweep) than in the
+       old ideal-capacitor fixture (staircase transient): 58.14 against 55.54 dB at tt_1v20_27c, 60.64
+       against 56.45 at ss_1v14_m40c and 56.69 against 54.66 at ff_1v26_85c.
+     - Two differences. The network holds the summing nodes where the real switches leave them, 50 to
+       60 mV below vcmi at tt (R20), while the fixture held them at vcmi; the pair's tail then has more
+       headroom. The staircase also averaged each level over two clock periods, switching transients
+       included. At tt the AC loop gain at 1 kHz divided by the feedback factor (0.73 in phase 2, about
+       0.9 in phase 1) gives 57.1 to 57.3 dB, within 1 dB of the sweep.
+     - The network and the sweep stay, since they measure the OTA where it works. The gain and swing
+       targets of the redesign (58 dB, 500 mV) are held on this bench. Both benches share
+       benches/lib/network.sp and benches/lib/ota_loop.sp with the noise bench.
    * - Sample bench: 3.4% residue.
      - It read the plate during the p1 edge, where the top switch's charge injection kicks it.
      - The residue is read 1 ns before the edge: 0.004% at tt.
