@@ -61,18 +61,18 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=gbn}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=fn}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
 T {boosted NMOS cascode} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M8 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M8 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 lab=vsp}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l31 lab=tp}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l32 lab=vdd}
-T {top source, gm/Id 10} 340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M9 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source, 0.56 of the tail, so a fully steered pair never starves the cascode} 340 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M9 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l34 lab=vsp}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l36 lab=vdd}
-T {top source, gm/Id 10} 640 190 0 0 0.2 0.2 {}
+T {top source, 0.56 of the tail, so a fully steered pair never starves the cascode} 640 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 lab=tp}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l38 lab=vpc}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l46 lab=vbp}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l47 lab=vsn}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l48 lab=vdd}
 T {11 uA from the bias cell} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M25 l=2u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M25 l=2u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l49 lab=vsn}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l50 lab=vsn}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l51 lab=vss}
@@ -142,7 +142,7 @@ T {CMFB sense, 150 fF} 940 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1040 0 0 {name=C3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1010 0 0 {name=l79 lab=ap}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l80 lab=bp}
-T {CMFB refresh, 55 fF} 1240 970 0 0 0.2 0.2 {}
+T {CMFB refresh, 55 fF, loads each output like 1.8 Mohm} 1240 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1040 0 0 {name=C4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l81 lab=an}
 C {devices/lab_pin.sym} 1500 1070 0 0 {name=l82 lab=bn}
