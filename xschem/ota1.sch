@@ -147,123 +147,131 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1040 0 0 {name=C4 model=cap_cmim w=6u l=6u m=1 s
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l81 lab=an}
 C {devices/lab_pin.sym} 1500 1070 0 0 {name=l82 lab=bn}
 T {CMFB refresh, 55 fF} 1540 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M31 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l83 lab=btp}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l84 lab=fp}
-C {devices/lab_pin.sym} 20 1330 0 0 {name=l85 lab=gbp}
-C {devices/lab_pin.sym} 20 1300 0 0 {name=l86 lab=vdd}
-T {booster of M6, input} 40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=M32 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 1270 0 0 {name=l87 lab=btp}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l88 lab=vfr}
-C {devices/lab_pin.sym} 320 1330 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 320 1300 0 0 {name=l90 lab=vdd}
-T {booster of M6, reference} 340 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=M33 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 0 {name=l91 lab=gbp}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l92 lab=vsn}
-C {devices/lab_pin.sym} 620 1330 0 0 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 620 1300 0 0 {name=l94 lab=vss}
-T {booster load, 0.4 of its tail} 640 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1270 0 0 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l96 lab=vsp}
-C {devices/lab_pin.sym} 920 1330 0 0 {name=l97 lab=btp}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l98 lab=vdd}
-T {booster tail, 22 uA at tt} 940 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=M35 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 0 {name=l99 lab=btn}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l100 lab=fn}
-C {devices/lab_pin.sym} 1220 1330 0 0 {name=l101 lab=gbn}
-C {devices/lab_pin.sym} 1220 1300 0 0 {name=l102 lab=vdd}
-T {booster of M7, input} 1240 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=M36 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1270 0 0 {name=l103 lab=btn}
-C {devices/lab_pin.sym} 1480 1300 0 0 {name=l104 lab=vfr}
-C {devices/lab_pin.sym} 1520 1330 0 0 {name=l105 lab=vss}
-C {devices/lab_pin.sym} 1520 1300 0 0 {name=l106 lab=vdd}
-T {booster of M7, reference} 1540 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M37 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l107 lab=gbn}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l108 lab=vsn}
-C {devices/lab_pin.sym} 20 1590 0 0 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 20 1560 0 0 {name=l110 lab=vss}
-T {booster load, 0.4 of its tail} 40 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1560 0 0 {name=M38 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 1530 0 0 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 280 1560 0 0 {name=l112 lab=vsp}
-C {devices/lab_pin.sym} 320 1590 0 0 {name=l113 lab=btn}
-C {devices/lab_pin.sym} 320 1560 0 0 {name=l114 lab=vdd}
-T {booster tail, 22 uA at tt} 340 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1790 0 0 {name=l115 lab=outp}
-C {devices/lab_pin.sym} -20 1820 0 0 {name=l116 lab=p1}
-C {devices/lab_pin.sym} 20 1850 0 0 {name=l117 lab=ap}
-C {devices/lab_pin.sym} 20 1820 0 0 {name=l118 lab=vss}
-T {transfer switch, minimum, common-mode charge only} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 1790 0 0 {name=l119 lab=ap}
-C {devices/lab_pin.sym} 280 1820 0 0 {name=l120 lab=p1b}
-C {devices/lab_pin.sym} 320 1850 0 0 {name=l121 lab=outp}
-C {devices/lab_pin.sym} 320 1820 0 0 {name=l122 lab=vdd}
-T {transfer switch, minimum} 340 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1820 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1790 0 0 {name=l123 lab=outn}
-C {devices/lab_pin.sym} 580 1820 0 0 {name=l124 lab=p1}
-C {devices/lab_pin.sym} 620 1850 0 0 {name=l125 lab=an}
-C {devices/lab_pin.sym} 620 1820 0 0 {name=l126 lab=vss}
-T {transfer switch, minimum} 640 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1820 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1790 0 0 {name=l127 lab=an}
-C {devices/lab_pin.sym} 880 1820 0 0 {name=l128 lab=p1b}
-C {devices/lab_pin.sym} 920 1850 0 0 {name=l129 lab=outn}
-C {devices/lab_pin.sym} 920 1820 0 0 {name=l130 lab=vdd}
-T {transfer switch, minimum} 940 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1820 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1790 0 0 {name=l131 lab=cmc}
-C {devices/lab_pin.sym} 1180 1820 0 0 {name=l132 lab=p1}
-C {devices/lab_pin.sym} 1220 1850 0 0 {name=l133 lab=bp}
-C {devices/lab_pin.sym} 1220 1820 0 0 {name=l134 lab=vss}
-T {transfer switch, minimum} 1240 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1820 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1790 0 0 {name=l135 lab=cmc}
-C {devices/lab_pin.sym} 1480 1820 0 0 {name=l136 lab=p1}
-C {devices/lab_pin.sym} 1520 1850 0 0 {name=l137 lab=bn}
-C {devices/lab_pin.sym} 1520 1820 0 0 {name=l138 lab=vss}
-T {transfer switch, minimum} 1540 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2050 0 0 {name=l139 lab=vcm}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l140 lab=p2}
-C {devices/lab_pin.sym} 20 2110 0 0 {name=l141 lab=ap}
-C {devices/lab_pin.sym} 20 2080 0 0 {name=l142 lab=vss}
-T {refresh switch to vcm, minimum} 40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2080 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 2050 0 0 {name=l143 lab=ap}
-C {devices/lab_pin.sym} 280 2080 0 0 {name=l144 lab=p2b}
-C {devices/lab_pin.sym} 320 2110 0 0 {name=l145 lab=vcm}
-C {devices/lab_pin.sym} 320 2080 0 0 {name=l146 lab=vdd}
-T {refresh switch to vcm, minimum} 340 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2080 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 2050 0 0 {name=l147 lab=vcm}
-C {devices/lab_pin.sym} 580 2080 0 0 {name=l148 lab=p2}
-C {devices/lab_pin.sym} 620 2110 0 0 {name=l149 lab=an}
-C {devices/lab_pin.sym} 620 2080 0 0 {name=l150 lab=vss}
-T {refresh switch to vcm, minimum} 640 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2080 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 2050 0 0 {name=l151 lab=an}
-C {devices/lab_pin.sym} 880 2080 0 0 {name=l152 lab=p2b}
-C {devices/lab_pin.sym} 920 2110 0 0 {name=l153 lab=vcm}
-C {devices/lab_pin.sym} 920 2080 0 0 {name=l154 lab=vdd}
-T {refresh switch to vcm, minimum} 940 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2080 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2050 0 0 {name=l155 lab=vsn}
-C {devices/lab_pin.sym} 1180 2080 0 0 {name=l156 lab=p2}
-C {devices/lab_pin.sym} 1220 2110 0 0 {name=l157 lab=bp}
-C {devices/lab_pin.sym} 1220 2080 0 0 {name=l158 lab=vss}
-T {refresh switch to vsn, minimum} 1240 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2080 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2050 0 0 {name=l159 lab=vsn}
-C {devices/lab_pin.sym} 1480 2080 0 0 {name=l160 lab=p2}
-C {devices/lab_pin.sym} 1520 2110 0 0 {name=l161 lab=bn}
-C {devices/lab_pin.sym} 1520 2080 0 0 {name=l162 lab=vss}
-T {refresh switch to vsn, minimum} 1540 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C5 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l83 lab=outp}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l84 lab=outn}
+T {output compensation, 60 fF, limits the folded noise band} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1300 0 0 {name=C6 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1270 0 0 {name=l85 lab=outn}
+C {devices/lab_pin.sym} 300 1330 0 0 {name=l86 lab=outp}
+T {as C5, turned round so both outputs see one bottom plate} 340 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M31 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l87 lab=btp}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l88 lab=fp}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l89 lab=gbp}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l90 lab=vdd}
+T {booster of M6, input} 40 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1560 0 0 {name=M32 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l91 lab=btp}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l92 lab=vfr}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 320 1560 0 0 {name=l94 lab=vdd}
+T {booster of M6, reference} 340 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1560 0 0 {name=M33 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l95 lab=gbp}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l96 lab=vsn}
+C {devices/lab_pin.sym} 620 1590 0 0 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l98 lab=vss}
+T {booster load, 0.4 of its tail} 640 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1560 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l100 lab=vsp}
+C {devices/lab_pin.sym} 920 1590 0 0 {name=l101 lab=btp}
+C {devices/lab_pin.sym} 920 1560 0 0 {name=l102 lab=vdd}
+T {booster tail, 22 uA at tt} 940 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=M35 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l103 lab=btn}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l104 lab=fn}
+C {devices/lab_pin.sym} 1220 1590 0 0 {name=l105 lab=gbn}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l106 lab=vdd}
+T {booster of M7, input} 1240 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1560 0 0 {name=M36 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l107 lab=btn}
+C {devices/lab_pin.sym} 1480 1560 0 0 {name=l108 lab=vfr}
+C {devices/lab_pin.sym} 1520 1590 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 1520 1560 0 0 {name=l110 lab=vdd}
+T {booster of M7, reference} 1540 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=M37 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l111 lab=gbn}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l112 lab=vsn}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l114 lab=vss}
+T {booster load, 0.4 of its tail} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=M38 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1790 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 280 1820 0 0 {name=l116 lab=vsp}
+C {devices/lab_pin.sym} 320 1850 0 0 {name=l117 lab=btn}
+C {devices/lab_pin.sym} 320 1820 0 0 {name=l118 lab=vdd}
+T {booster tail, 22 uA at tt} 340 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 0 {name=l119 lab=outp}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l120 lab=p1}
+C {devices/lab_pin.sym} 20 2110 0 0 {name=l121 lab=ap}
+C {devices/lab_pin.sym} 20 2080 0 0 {name=l122 lab=vss}
+T {transfer switch, minimum, common-mode charge only} 40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2080 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2050 0 0 {name=l123 lab=ap}
+C {devices/lab_pin.sym} 280 2080 0 0 {name=l124 lab=p1b}
+C {devices/lab_pin.sym} 320 2110 0 0 {name=l125 lab=outp}
+C {devices/lab_pin.sym} 320 2080 0 0 {name=l126 lab=vdd}
+T {transfer switch, minimum} 340 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2080 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2050 0 0 {name=l127 lab=outn}
+C {devices/lab_pin.sym} 580 2080 0 0 {name=l128 lab=p1}
+C {devices/lab_pin.sym} 620 2110 0 0 {name=l129 lab=an}
+C {devices/lab_pin.sym} 620 2080 0 0 {name=l130 lab=vss}
+T {transfer switch, minimum} 640 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2080 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2050 0 0 {name=l131 lab=an}
+C {devices/lab_pin.sym} 880 2080 0 0 {name=l132 lab=p1b}
+C {devices/lab_pin.sym} 920 2110 0 0 {name=l133 lab=outn}
+C {devices/lab_pin.sym} 920 2080 0 0 {name=l134 lab=vdd}
+T {transfer switch, minimum} 940 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2080 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2050 0 0 {name=l135 lab=cmc}
+C {devices/lab_pin.sym} 1180 2080 0 0 {name=l136 lab=p1}
+C {devices/lab_pin.sym} 1220 2110 0 0 {name=l137 lab=bp}
+C {devices/lab_pin.sym} 1220 2080 0 0 {name=l138 lab=vss}
+T {transfer switch, minimum} 1240 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2080 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2050 0 0 {name=l139 lab=cmc}
+C {devices/lab_pin.sym} 1480 2080 0 0 {name=l140 lab=p1}
+C {devices/lab_pin.sym} 1520 2110 0 0 {name=l141 lab=bn}
+C {devices/lab_pin.sym} 1520 2080 0 0 {name=l142 lab=vss}
+T {transfer switch, minimum} 1540 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2310 0 0 {name=l143 lab=vcm}
+C {devices/lab_pin.sym} -20 2340 0 0 {name=l144 lab=p2}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l145 lab=ap}
+C {devices/lab_pin.sym} 20 2340 0 0 {name=l146 lab=vss}
+T {refresh switch to vcm, minimum} 40 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2340 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2310 0 0 {name=l147 lab=ap}
+C {devices/lab_pin.sym} 280 2340 0 0 {name=l148 lab=p2b}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=l149 lab=vcm}
+C {devices/lab_pin.sym} 320 2340 0 0 {name=l150 lab=vdd}
+T {refresh switch to vcm, minimum} 340 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2340 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2310 0 0 {name=l151 lab=vcm}
+C {devices/lab_pin.sym} 580 2340 0 0 {name=l152 lab=p2}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l153 lab=an}
+C {devices/lab_pin.sym} 620 2340 0 0 {name=l154 lab=vss}
+T {refresh switch to vcm, minimum} 640 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2340 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2310 0 0 {name=l155 lab=an}
+C {devices/lab_pin.sym} 880 2340 0 0 {name=l156 lab=p2b}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=l157 lab=vcm}
+C {devices/lab_pin.sym} 920 2340 0 0 {name=l158 lab=vdd}
+T {refresh switch to vcm, minimum} 940 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2310 0 0 {name=l159 lab=vsn}
+C {devices/lab_pin.sym} 1180 2340 0 0 {name=l160 lab=p2}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l161 lab=bp}
+C {devices/lab_pin.sym} 1220 2340 0 0 {name=l162 lab=vss}
+T {refresh switch to vsn, minimum} 1240 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2340 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2310 0 0 {name=l163 lab=vsn}
+C {devices/lab_pin.sym} 1480 2340 0 0 {name=l164 lab=p2}
+C {devices/lab_pin.sym} 1520 2370 0 0 {name=l165 lab=bn}
+C {devices/lab_pin.sym} 1520 2340 0 0 {name=l166 lab=vss}
+T {refresh switch to vsn, minimum} 1540 2270 0 0 0.2 0.2 {}
