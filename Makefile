@@ -1,15 +1,25 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout layout-png test signoff typical loop8 bench pending clean check
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists:
 	tclsh scripts/netlist.tcl
 
 rtl:
 	tclsh scripts/rtl.tcl
+
+# Drawn core: Magic writes the GDS, then the rppd bodies get their EXTBlock.
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/frontend.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/frontend.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/frontend.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/frontend_png.py build/layout/frontend.gds doc/frontend_layout.png
 
 test: all
 	tclsh tests/all.tcl

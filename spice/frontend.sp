@@ -1,6 +1,13 @@
 * Drawn core: OTA1 with its CMFB, Cf1, the integrator switches, the int1 DAC units and the input bootstraps
 * Each summing node leaves as two ports, the network side (sp, sn) and the OTA gate side (gp, gn), which the
 * level above joins and the loop-gain bench breaks.
+* LEAF CELLS
+* Paths are relative to this file, so that a configuration listing frontend alone still finds them.
+.include ../build/xschem/ota1.spice
+.include ../build/xschem/intsw.spice
+.include ../build/xschem/bootsw.spice
+.include ../build/xschem/dac1slice.spice
+
 .subckt frontend vinp vinn x1p x1n sp sn gp gn vcm vcmi vbp vbpc vbnc vbn vrefp vrefn
 + p1 p1b p2 p2b p1d p1db rst rstb
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7

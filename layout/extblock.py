@@ -1,0 +1,13 @@
+# Adds the EXTBlock layer (111/0) that Magic leaves out of every rppd in the GDS.
+import sys
+import klayout.db as db
+
+path = sys.argv[1]
+layout = db.Layout()
+layout.read(path)
+psd = layout.layer(14, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(extblock).insert(db.Region(cell.shapes(psd)))
+layout.write(path)
