@@ -1,21 +1,20 @@
-# Drawn core frontend: run with magic -dnull -noconsole -rcfile <kit magicrc> layout/frontend.tcl
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
 file mkdir $out
 cd $out
-# Start clean: load would otherwise read the last run's cell from disk.
+# Old cells go first, because load would read the last run's frontend from disk.
 file delete {*}[glob -nocomplain *.mag *.ext frontend.gds]
 drc off
 load frontend -silent
 
 # OTA1 SIZES
-# Total width in um, length in um, fingers: as in xschem/ota1.sch (w is the total over ng there).
+# Total width in um, length in um, fingers, as in xschem/ota1.sch (where w is the total over ng).
 array set ota {
-    tail   {280 1 70}    pair   {60 0.5 15}    sink   {720 1 180}
-    casn   {150 1 38}    top    {140 1 35}     casp   {154 0.7 39}
-    fold   {450 0.5 113} biasp  {6.25 1 2}     biasn  {13 0.5 4}
-    cmfbc  {10 10}       cmfbs  {6 6}          res    {0.5 54}
+    tail     {180 1 18}    pair     {120 0.25 12}  sink     {100 2 10}    casn     {50 0.5 5}
+    top      {100 1 10}    casp     {160 0.5 16}   refin    {15.6 1 2}    refn     {5.4 2 1}
+    refp     {10 1 1}      refc     {3 1 1}        follower {16 2 2}      boostin  {5 0.5 1}
+    boostn   {4.4 2 1}     boostp   {20 1 2}       cmfbc    {10 10}       cmfbs    {6 6}
+    res      {0.5 144}
 }
 
 # GRID AND PITCHES
@@ -33,7 +32,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc ongrid {v} { return [expr {round($v / 0.005) * 0.005}] }
 
 # DEVICES
 # A device is {name model w_total l nf d g s}. Gate contacts sit below each finger and source
@@ -75,7 +74,7 @@ proc row {kind bulk devices} {
     set pieces {}
     foreach dev $devices {
         lassign $dev name w l nf d g s
-        set wf [snap [expr {double($w) / $nf}]]
+        set wf [ongrid [expr {double($w) / $nf}]]
         for {set first 0; set k 0} {$first < $nf} {incr first $maxfingers; incr k} {
             set n [expr {min($maxfingers, $nf - $first)}]
             lappend pieces [list ${name}_$k $wf $l $n $d $g $s]
@@ -146,7 +145,7 @@ proc row {kind bulk devices} {
     }
 }
 
-# SPINES
+# SPINE BOOKKEEPING
 # Every net has one or more metal4 spines; each of its metal3 tracks runs across all of them.
 set spines {}           ;# {net x ylo yhi}
 proc spine {net x ylo yhi} {
@@ -171,7 +170,7 @@ proc cmim {inst side x y topnet botnet topx botx} {
     rect metal6 [expr {$x + 0.8}] [expr {$y - 2.22}] [expr {$x + $plate - 0.8}] [expr {$y + $plate - 0.8}]
     island $topnet $topx [expr {$y - 1.9}]
     rect via4 [expr {$botx - 0.15}] [expr {$y + 0.15}] [expr {$botx + 0.15}] [expr {$y + 0.45}]
-    spine $botnet $botx {} [expr {$y + 0.45}]
+    spine $botnet $botx [expr {$y + 0.45}] [expr {$y + 0.45}]
 }
 
 # TopVia1 to a metal5 island, then Via4 to a spine at sx; y is the island's bottom.
@@ -179,7 +178,7 @@ proc island {net sx y} {
     rect via5 [expr {$sx - 1.1}] $y [expr {$sx - 0.48}] [expr {$y + 0.62}]
     rect metal5 [expr {$sx - 1.1}] $y [expr {$sx + 0.25}] [expr {$y + 0.62}]
     rect via4 [expr {$sx - 0.15}] [expr {$y + 0.16}] [expr {$sx + 0.15}] [expr {$y + 0.46}]
-    spine $net $sx {} [expr {$y + 0.46}]
+    spine $net $sx [expr {$y + 0.46}] [expr {$y + 0.46}]
 }
 
 # SWITCH ROWS
@@ -211,9 +210,9 @@ proc pair {key da ga sa db gb sb} {
     global ota
     lassign $ota($key) w l nf
     set h [expr {$nf / 2}]
+    set r [expr {$nf - $h}]
     set wh [expr {double($w) * $h / $nf}]
     set wr [expr {$w - $wh}]
-    set r [expr {$nf - $h}]
     return [list [list ${key}a $wh $l $h $da $ga $sa] [list ${key}b $wh $l $h $db $gb $sb] \
                  [list ${key}c $wr $l $r $db $gb $sb] [list ${key}d $wr $l $r $da $ga $sa]]
 }
@@ -223,16 +222,20 @@ proc dev {name key d g s} {
     return [list $name $w $l $nf $d $g $s]
 }
 lassign $ota(pair) w l nf
-set dummy [expr {double($w) / $nf}]
-set otapair [concat [list [list pdl $dummy $l 1 ts ts ts]] [pair pair fn gn ts fp gp ts] [list [list pdr $dummy $l 1 ts ts ts]]]
-set otapmos [concat [list [dev m1 tail ts vbp vdd]] [pair top tp vbp vdd tn vbp vdd] \
-    [pair casp x1p vbpc tp x1n vbpc tn] [list [dev m26 biasp vbs vbp vdd]] \
-    {{m13 1 0.13 1 cmap p1b x1p} {m15 1 0.13 1 cman p1b x1n} {m19 1 0.13 1 cmap p2b vcm} {m21 1 0.13 1 cman p2b vcm}}]
-set otanmos [concat [pair sink dp cmc vss dn cmc vss] [pair fold fp vbs dp fn vbs dn] \
-    [pair casn x1p vbnc fp x1n vbnc fn] [list [dev m27 biasn vbs vbs xs]] \
+set dummy [list [expr {double($w) / $nf}] $l 1 ts ts ts]
+set otapair [concat [list [list pdl {*}$dummy]] [pair pair fn gn ts fp gp ts] [list [list pdr {*}$dummy]]]
+set otapmos [concat [pair top tp vsp vdd tn vsp vdd] [list [dev m1 tail ts vsp vdd]] \
+    [pair casp x1p vpc tp x1n vpc tn] \
+    [list [dev m24 refin vsn vbp vdd] [dev m27 refp vsp vsp vdd] [dev m29 refc vpc vpc vdd]] \
+    [list [dev m34 boostp btp vsp vdd] [dev m31 boostin gbp fp btp] [dev m32 boostin vss vfr btp]] \
+    [list [dev m36 boostin vss vfr btn] [dev m35 boostin gbn fn btn] [dev m38 boostp btn vsp vdd]] \
+    {{m13 1 0.13 1 x1p p1b cmap} {m15 1 0.13 1 x1n p1b cman} {m19 1 0.13 1 vcm p2b cmap} {m21 1 0.13 1 vcm p2b cman}}]
+set otanmos [concat [pair sink fp cmc vss fn cmc vss] [pair casn x1p gbp fp x1n gbn fn] \
+    [list [dev m33 boostn gbp vsn vss] [dev m25 refn vsn vsn vss] [dev m26 refn vsp vsn vss]] \
+    [list [dev m28 refn vpc vsn vss] [dev m30 follower vdd vsn vfr] [dev m37 boostn gbn vsn vss]] \
     {{m12 0.5 0.13 1 x1p p1 cmap} {m14 0.5 0.13 1 x1n p1 cman} {m16 0.5 0.13 1 cmc p1 cmbp}
      {m17 0.5 0.13 1 cmc p1 cmbn} {m18 0.5 0.13 1 vcm p2 cmap} {m20 0.5 0.13 1 vcm p2 cman}
-     {m22 0.5 0.13 1 vbn p2 cmbp} {m23 0.5 0.13 1 vbn p2 cmbn}}]
+     {m22 0.5 0.13 1 vsn p2 cmbp} {m23 0.5 0.13 1 vsn p2 cmbn}}]
 
 row n vss $otanmos
 row p vdd $otapmos
@@ -262,8 +265,8 @@ proc unitcap {c r} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::cap_cmim u${c}_$r w $unit l $unit
 }
-foreach c {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21} {
-    foreach r {0 1 2 3 4 5} { unitcap $c $r }
+for {set c 0} {$c <= 21} {incr c} {
+    for {set r 0} {$r <= 5} {incr r} { unitcap $c $r }
 }
 
 # dummies: top plate tied to bottom plate through an outer tab, plates chained to vss
@@ -307,10 +310,10 @@ for {set r 1} {$r <= 4} {incr r} {
 for {set r 0} {$r < 5} {incr r} { bridge 0 $r 0 [expr {$r + 1}]; bridge 21 $r 21 [expr {$r + 1}] }
 lassign [plate_at 0 0] x y
 rect via4 [expr {[slot 0 4] - 0.15}] [expr {$y + 0.15}] [expr {[slot 0 4] + 0.15}] [expr {$y + 0.45}]
-spine vss [slot 0 4] {} [expr {$y + 0.45}]
+spine vss [slot 0 4] [expr {$y + 0.45}] [expr {$y + 0.45}]
 
-# top plate of a column half: metal6 over its two units, out through an island in the outer gap
-proc halftop {c1 c2 half net} {
+# top plate of a half column or half block: metal6 over its units, out through an island in column c
+proc halftop {c1 c2 half net c} {
     global plate pitchy
     set r [expr {$half eq "top" ? 3 : 1}]
     lassign [plate_at $c1 $r] x1 y1
@@ -322,14 +325,13 @@ proc halftop {c1 c2 half net} {
         set island [expr {$y1 - 1.56}]
         rect metal6 [expr {$x1 + 0.8}] [expr {$island - 0.32}] [expr {$x2 + $plate - 0.8}] [expr {$y1 + $pitchy + $plate - 0.8}]
     }
-    set c [expr {$half eq "top" ? $c2 : $c1}]
     island $net [slot $c [expr {$half eq "top" ? 3 : 4}]] $island
 }
 proc bottom {c r net j} {
     lassign [plate_at $c $r] x y
     set sx [slot $c $j]
     rect via4 [expr {$sx - 0.15}] [expr {$y + 0.15}] [expr {$sx + 0.15}] [expr {$y + 0.45}]
-    spine $net $sx {} [expr {$y + 0.45}]
+    spine $net $sx [expr {$y + 0.45}] [expr {$y + 0.45}]
 }
 
 # DAC units: p unit k at (column, row) below, n unit k mirrored to row 5 - row
@@ -337,8 +339,8 @@ set punits {{9 4} {9 3} {12 4} {12 3} {10 2} {10 1} {11 2} {11 1}}
 foreach c {9 10 11 12} {
     set tophalf [expr {$c == 9 || $c == 12 ? "topp" : "topn"}]
     set bothalf [expr {$c == 9 || $c == 12 ? "topn" : "topp"}]
-    halftop $c $c top $tophalf
-    halftop $c $c bottom $bothalf
+    halftop $c $c top $tophalf $c
+    halftop $c $c bottom $bothalf $c
 }
 set k 0
 foreach pos $punits {
@@ -355,7 +357,7 @@ foreach {c1 c2 inner} {1 8 8 13 20 13} {
         set p [expr {($c1 == 1) == ($half eq "top")}]
         set sum [expr {$p ? "sp" : "sn"}]
         set outnet [expr {$p ? "x1p" : "x1n"}]
-        halftop $c1 $c2 $half $sum
+        halftop $c1 $c2 $half $sum $inner
         for {set c $c1} {$c <= $c2} {incr c} {
             bridge $c $r $c [expr {$r + 1}] [expr {$plate / 2}]
             if {$c < $c2} { bridge $c $r [expr {$c + 1}] $r; bridge $c [expr {$r + 1}] [expr {$c + 1}] [expr {$r + 1}] }
@@ -377,10 +379,10 @@ foreach {inst side topnet botnet} [list c3 [lindex $ota(cmfbs) 0] cmap cmbp c4 [
 }
 
 # CMFB RESISTOR
+# Upright at the right of the device rows, under the array's dummy column.
 lassign $ota(res) w l
-set rx 36.0
-set ry [expr {$arrayy + 2.0}]
-box [format %.3fum $rx] [format %.3fum $ry] [format %.3fum $rx] [format %.3fum $ry]
+set rx [expr {$arrayx + 21 * $pitchx + 1.0}]
+box [format %.3fum $rx] 2um [format %.3fum $rx] 2um
 magic::gencell sg13g2::rppd r1 w $w l $l bar 0 guard 0
 select cell r1
 lassign [box values] x0 y0 x1 y1
@@ -390,14 +392,14 @@ set rbot [expr {$y0 + 0.3}]
 rect via2 [expr {$rc - 0.15}] [expr {$rtop - 0.15}] [expr {$rc + 0.15}] [expr {$rtop + 0.15}]
 rect metal3 [expr {$rc - 0.15}] [expr {$rtop - 0.15}] [expr {$rc + 1.65}] [expr {$rtop + 0.15}]
 rect via3 [expr {$rc + 1.35}] [expr {$rtop - 0.15}] [expr {$rc + 1.65}] [expr {$rtop + 0.15}]
-spine xs [expr {$rc + 1.5}] {} [expr {$rtop + 0.15}]
+spine vfr [expr {$rc + 1.5}] $rtop $rtop
 rect via2 [expr {$rc - 0.15}] [expr {$rbot - 0.15}] [expr {$rc + 0.15}] [expr {$rbot + 0.15}]
 rect via3 [expr {$rc - 0.15}] [expr {$rbot - 0.15}] [expr {$rc + 0.15}] [expr {$rbot + 0.15}]
 rect metal3 [expr {$rc - 0.15}] [expr {$rbot - 0.15}] [expr {$rc + 0.15}] [expr {$rbot + 0.45}]
-spine vss $rc {} [expr {$rbot + 0.15}]
+spine vss $rc $rbot $rbot
 
 # TRACKS
-set tracks {}           ;# {net channel y}
+set tracks {}           ;# net -> channel -> y
 dict for {ch info} $channels {
     lassign $info y0 nets
     set i 0
@@ -407,24 +409,30 @@ dict for {ch info} $channels {
     }
 }
 
-# SPINES FOR NETS THAT HAVE NONE
-dict for {net chs} $tracks {
-    set ys [dict values $chs]
+# SPINE PLACEMENT
+# Spines from plates and the resistor first reach over all their net's tracks; then every other
+# net gets one spine near the middle of its terminals, clear of the others.
+proc span {net} {
+    global tracks
+    set ys [dict values [dict get $tracks $net]]
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    set hi [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $lo + 0.6)}]
-    if {[lsearch -index 0 $spines $net] < 0} {
-        set xs [lmap t $terms {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
-        set want [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2 / $spinepitch) * $spinepitch + 0.3}]
-        for {set n 0} {$n < 2000} {incr n} {
-            set x [expr {$want + ($n % 2 ? 1 : -1) * (($n + 1) / 2) * $spinepitch}]
-            if {$x > 0.5 && [spine_free $x $lo $hi]} break
-        }
-        spine $net $x $lo $hi
+    return [list $lo [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $lo + 0.6)}]]
+}
+set spines [lmap s $spines {
+    lassign $s net x lo hi
+    lassign [span $net] tlo thi
+    list $net $x [expr {min($lo, $tlo)}] [expr {max($hi, $thi)}]
+}]
+dict for {net chs} $tracks {
+    if {[lsearch -index 0 $spines $net] >= 0} continue
+    lassign [span $net] lo hi
+    set xs [lmap t $terms {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
+    set want [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2 / $spinepitch) * $spinepitch + 0.3}]
+    for {set n 0} {$n < 2000} {incr n} {
+        set x [expr {$want + ($n % 2 ? 1 : -1) * (($n + 1) / 2) * $spinepitch}]
+        if {$x > 0.5 && [spine_free $x $lo $hi]} break
     }
-    set spines [lmap s $spines {
-        lassign $s n x slo shi
-        expr {$n eq $net ? [list $n $x [expr {$slo eq "" ? $lo : min($slo, $lo)}] [expr {max($shi, $hi)}]] : $s}
-    }]
+    spine $net $x $lo $hi
 }
 
 # DRAW
@@ -454,7 +462,14 @@ set ports {vinp vinn x1p x1n sp sn gp gn vcm vcmi vbp vbpc vbnc vbn vrefp vrefn 
 foreach g {gpp gpn gnp gnn} { foreach k {0 1 2 3 4 5 6 7} { lappend ports $g$k } }
 lappend ports vdd vss
 set index 1
+set pad 2.0
 foreach net $ports {
+    if {[lsearch -index 0 $spines $net] < 0} {
+        # a port that nothing inside uses keeps a pad at the left edge
+        spine $net 0.3 $pad [expr {$pad + 1.0}]
+        rect metal4 0.15 $pad 0.45 [expr {$pad + 1.0}]
+        set pad [expr {$pad + 2.0}]
+    }
     set s [lindex $spines [lsearch -index 0 $spines $net]]
     lassign $s net x lo hi
     set y [expr {($lo + $hi) / 2}]

@@ -40,14 +40,4 @@ xu5 topp topn vinp vinn ginp ginn vrefp vrefn gpp5 gpn5 gnp5 gnn5 vdd vss dac1sl
 xu6 topp topn vinp vinn ginp ginn vrefp vrefn gpp6 gpn6 gnp6 gnn6 vdd vss dac1slice
 xu7 topp topn vinp vinn ginp ginn vrefp vrefn gpp7 gpn7 gnp7 gnn7 vdd vss dac1slice
 
-* WIRE LOADS
-* Estimates for the schematic only: the extracted core brings its own, and LVS ignores these.
-xwsp sp vss cparasitic c=30f
-xwsn sn vss cparasitic c=30f
-xwop x1p vss cparasitic c=50f
-xwon x1n vss cparasitic c=50f
-xwtp topp vss cparasitic c=40f
-xwtn topn vss cparasitic c=40f
-xwgp ginp vss cparasitic c=20f
-xwgn ginn vss cparasitic c=20f
 .ends frontend
