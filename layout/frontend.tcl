@@ -94,6 +94,11 @@ proc row {kind bulk devices} {
         }
         set lower [lsort -unique [concat $bulk [lmap p $here {lindex $p 5}]]]
         set upper [lsort -unique [concat {*}[lmap p $here {lrange $p 4 4}] {*}[lmap p $here {lindex $p 6}]]]
+        # Input tracks lie next to the devices, so that their short risers do not run beside the unit
+        # bottom plates' ones. The summing paths follow with vcmi between the sides and quiet tracks
+        # around them.
+        set first [lmap net {vinp vinn vss topp sp vcmi sn topn vrefn} {expr {$net in $upper ? $net : [continue]}}]
+        set upper [concat $first [lmap net $upper {expr {$net in $first ? [continue] : $net}}]]
 
         # lower channel, tap strip, devices
         set low $nch; incr nch
@@ -162,21 +167,24 @@ proc spine_free {x ylo yhi} {
 }
 
 # CAPACITORS
-# A cmim: bottom plate (metal5) at x y; its top plate leaves through a TopVia1 island below it.
+# A single cmim with its plate at x y. Its spines run in a band to the left at topx and botx, so
+# that none passes under another plate.
 proc cmim {inst side x y topnet botnet topx botx} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::cap_cmim $inst w $side l $side
     set plate [expr {$side + 1.2}]
     rect metal6 [expr {$x + 0.8}] [expr {$y - 2.22}] [expr {$x + $plate - 0.8}] [expr {$y + $plate - 0.8}]
-    island $topnet $topx [expr {$y - 1.9}]
-    rect via4 [expr {$botx - 0.15}] [expr {$y + 0.15}] [expr {$botx + 0.15}] [expr {$y + 0.45}]
-    spine $botnet $botx [expr {$y + 0.45}] [expr {$y + 0.45}]
+    island $topnet $topx [expr {$x + 1.12}] [expr {$y - 1.9}]
+    rect metal5 [expr {$botx - 0.15}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
+    rect via4 [expr {$botx - 0.15}] [expr {$y + 0.3}] [expr {$botx + 0.15}] [expr {$y + 0.6}]
+    spine $botnet $botx [expr {$y + 0.6}] [expr {$y + 0.6}]
 }
 
-# TopVia1 to a metal5 island, then Via4 to a spine at sx; y is the island's bottom.
-proc island {net sx y} {
-    rect via5 [expr {$sx - 1.1}] $y [expr {$sx - 0.48}] [expr {$y + 0.62}]
-    rect metal5 [expr {$sx - 1.1}] $y [expr {$sx + 0.25}] [expr {$y + 0.62}]
+# TopVia1 at vx under a top plate's metal6, a metal5 island from it to the spine at sx, and Via4
+# down to the spine; y is the island's bottom.
+proc island {net sx vx y} {
+    rect via5 $vx $y [expr {$vx + 0.62}] [expr {$y + 0.62}]
+    rect metal5 [expr {min($vx, $sx - 0.15)}] $y [expr {max($vx + 0.62, $sx + 0.15)}] [expr {$y + 0.62}]
     rect via4 [expr {$sx - 0.15}] [expr {$y + 0.16}] [expr {$sx + 0.15}] [expr {$y + 0.46}]
     spine $net $sx [expr {$y + 0.46}] [expr {$y + 0.46}]
 }
@@ -228,20 +236,23 @@ set otapmos [concat [pair top tp vsp vdd tn vsp vdd] [list [dev m1 tail ts vsp v
     [pair casp x1p vpc tp x1n vpc tn] \
     [list [dev m24 refin vsn vbp vdd] [dev m27 refp vsp vsp vdd] [dev m29 refc vpc vpc vdd]] \
     [list [dev m34 boostp btp vsp vdd] [dev m31 boostin gbp fp btp] [dev m32 boostin vss vfr btp]] \
-    [list [dev m36 boostin vss vfr btn] [dev m35 boostin gbn fn btn] [dev m38 boostp btn vsp vdd]] \
-    {{m13 1 0.13 1 x1p p1b cmap} {m15 1 0.13 1 x1n p1b cman} {m19 1 0.13 1 vcm p2b cmap} {m21 1 0.13 1 vcm p2b cman}}]
+    [list [dev m36 boostin vss vfr btn] [dev m35 boostin gbn fn btn] [dev m38 boostp btn vsp vdd]]]
 set otanmos [concat [pair sink fp cmc vss fn cmc vss] [pair casn x1p gbp fp x1n gbn fn] \
     [list [dev m33 boostn gbp vsn vss] [dev m25 refn vsn vsn vss] [dev m26 refn vsp vsn vss]] \
-    [list [dev m28 refn vpc vsn vss] [dev m30 follower vdd vsn vfr] [dev m37 boostn gbn vsn vss]] \
-    {{m12 0.5 0.13 1 x1p p1 cmap} {m14 0.5 0.13 1 x1n p1 cman} {m16 0.5 0.13 1 cmc p1 cmbp}
-     {m17 0.5 0.13 1 cmc p1 cmbn} {m18 0.5 0.13 1 vcm p2 cmap} {m20 0.5 0.13 1 vcm p2 cman}
-     {m22 0.5 0.13 1 vsn p2 cmbp} {m23 0.5 0.13 1 vsn p2 cmbn}}]
+    [list [dev m28 refn vpc vsn vss] [dev m30 follower vdd vsn vfr] [dev m37 boostn gbn vsn vss]]]
+# The CMFB switches join the switch rows, which keeps the clocks out of the OTA's channels.
+set cmfbn {
+    {m12 0.5 0.13 1 x1p p1 cmap} {m14 0.5 0.13 1 x1n p1 cman} {m16 0.5 0.13 1 cmc p1 cmbp}
+    {m17 0.5 0.13 1 cmc p1 cmbn} {m18 0.5 0.13 1 vcm p2 cmap} {m20 0.5 0.13 1 vcm p2 cman}
+    {m22 0.5 0.13 1 vsn p2 cmbp} {m23 0.5 0.13 1 vsn p2 cmbn}
+}
+set cmfbp {{m13 1 0.13 1 x1p p1b cmap} {m15 1 0.13 1 x1n p1b cman} {m19 1 0.13 1 vcm p2b cmap} {m21 1 0.13 1 vcm p2b cman}}
 
 row n vss $otanmos
 row p vdd $otapmos
 row p ts $otapair
-row n vss [concat $intsw $boot $dac]
-row p vdd [concat $dacp $bootp {{swp 1 0.13 1 x1p rstb x1n}}]
+row n vss [concat $cmfbn $intsw $boot $dac]
+row p vdd [concat $cmfbp $dacp $bootp {{swp 1 0.13 1 x1p rstb x1n}}]
 row p btopp {{bm1p 2 0.13 1 btopp ginp vdd} {bm3p 4 0.13 1 btopp pgp ginp} {bm5p 0.5 0.13 1 btopp ginp pgp}}
 row p btopn {{bm1n 2 0.13 1 btopn ginn vdd} {bm3n 4 0.13 1 btopn pgn ginn} {bm5n 0.5 0.13 1 btopn ginn pgn}}
 
@@ -249,7 +260,7 @@ row p btopn {{bm1n 2 0.13 1 btopn ginn vdd} {bm3n 4 0.13 1 btopn pgn ginn} {bm5n
 # 22 x 6 plates: a ring of dummies around 16 Cf1 columns with the 16 DAC units in the middle four.
 # Rows 3-4 and 1-2 are halves mirrored about the horizontal axis; unit k of the p side mirrors
 # unit k of the n side, and both sides share the centre as centroid.
-set arrayx 40.0
+set arrayx 54.0
 set arrayy [expr {$rowbase + 12.0}]
 proc plate_at {c r} {
     global arrayx arrayy pitchx pitchy
@@ -312,8 +323,9 @@ lassign [plate_at 0 0] x y
 rect via4 [expr {[slot 0 4] - 0.15}] [expr {$y + 0.15}] [expr {[slot 0 4] + 0.15}] [expr {$y + 0.45}]
 spine vss [slot 0 4] [expr {$y + 0.45}] [expr {$y + 0.45}]
 
-# top plate of a half column or half block: metal6 over its units, out through an island in column c
-proc halftop {c1 c2 half net c} {
+# top plate of a half column or half block: metal6 over its units, out through an island in the
+# outer row gap to the spine at sx; the TopVia1 sits at the metal6 edge nearest to sx
+proc halftop {c1 c2 half net sx} {
     global plate pitchy
     set r [expr {$half eq "top" ? 3 : 1}]
     lassign [plate_at $c1 $r] x1 y1
@@ -325,7 +337,8 @@ proc halftop {c1 c2 half net c} {
         set island [expr {$y1 - 1.56}]
         rect metal6 [expr {$x1 + 0.8}] [expr {$island - 0.32}] [expr {$x2 + $plate - 0.8}] [expr {$y1 + $pitchy + $plate - 0.8}]
     }
-    island $net [slot $c [expr {$half eq "top" ? 3 : 4}]] $island
+    set vx [expr {max($x1 + 1.12, min($x2 + $plate - 1.74, $sx - 1.1))}]
+    island $net $sx $vx $island
 }
 proc bottom {c r net j} {
     lassign [plate_at $c $r] x y
@@ -334,19 +347,22 @@ proc bottom {c r net j} {
     spine $net $sx [expr {$y + 0.45}] [expr {$y + 0.45}]
 }
 
-# DAC units: p unit k at (column, row) below, n unit k mirrored to row 5 - row
+# DAC units: p unit k at (column, row) below, n unit k mirrored to row 5 - row. The top plates'
+# spines run in the column gaps, clear of the other units' bottom plates, and the bottom plates'
+# spines keep to the middle of their column, away from them.
 set punits {{9 4} {9 3} {12 4} {12 3} {10 2} {10 1} {11 2} {11 1}}
 foreach c {9 10 11 12} {
     set tophalf [expr {$c == 9 || $c == 12 ? "topp" : "topn"}]
     set bothalf [expr {$c == 9 || $c == 12 ? "topn" : "topp"}]
-    halftop $c $c top $tophalf $c
-    halftop $c $c bottom $bothalf $c
+    lassign [plate_at $c 0] x
+    halftop $c $c top $tophalf [expr {$x - 1.4}]
+    halftop $c $c bottom $bothalf [expr {$x + $plate + 1.4}]
 }
 set k 0
 foreach pos $punits {
     lassign $pos c r
-    bottom $c $r bp$k [expr {$r - 1 + ($r > 2 ? 3 : 0)}]
-    bottom $c [expr {5 - $r}] bn$k [expr {4 - $r + ($r < 3 ? 3 : 0)}]
+    bottom $c $r bp$k [expr {$r + 1}]
+    bottom $c [expr {5 - $r}] bn$k [expr {6 - $r}]
     incr k
 }
 
@@ -357,7 +373,7 @@ foreach {c1 c2 inner} {1 8 8 13 20 13} {
         set p [expr {($c1 == 1) == ($half eq "top")}]
         set sum [expr {$p ? "sp" : "sn"}]
         set outnet [expr {$p ? "x1p" : "x1n"}]
-        halftop $c1 $c2 $half $sum $inner
+        halftop $c1 $c2 $half $sum [slot $inner [expr {$half eq "top" ? 3 : 4}]]
         for {set c $c1} {$c <= $c2} {incr c} {
             bridge $c $r $c [expr {$r + 1}] [expr {$plate / 2}]
             if {$c < $c2} { bridge $c $r [expr {$c + 1}] $r; bridge $c [expr {$r + 1}] [expr {$c + 1}] [expr {$r + 1}] }
@@ -367,15 +383,14 @@ foreach {c1 c2 inner} {1 8 8 13 20 13} {
 }
 
 # BOOTSTRAP AND CMFB CAPACITORS
-# Stacked smallest first, so that every spine from a larger plate above passes beside the smaller ones.
-set capx 4.0
+# Their spines run some 200 um down to the OTA rows, so they keep 1.5 um apart, and each output
+# has a CMFB node on either side.
+set band {cmap cmbp x1p cmc x1n cmbn cman btopp botp btopn botn}
 set capy [expr {$arrayy + 2.0}]
-set i 0
 foreach {inst side topnet botnet} [list c3 [lindex $ota(cmfbs) 0] cmap cmbp c4 [lindex $ota(cmfbs) 0] cman cmbn \
         c1 [lindex $ota(cmfbc) 0] x1p cmc c2 [lindex $ota(cmfbc) 0] x1n cmc cbp 25 btopp botp cbn 25 btopn botn] {
-    cmim $inst $side $capx $capy $topnet $botnet [expr {$capx + 2.3 + 1.2 * $i}] [expr {$capx + 2.9 + 1.2 * $i}]
+    cmim $inst $side 24.5 $capy $topnet $botnet [expr {4.3 + 1.8 * [lsearch $band $topnet]}] [expr {4.3 + 1.8 * [lsearch $band $botnet]}]
     set capy [expr {$capy + $side + 1.2 + 5.0}]
-    incr i
 }
 
 # CMFB RESISTOR
