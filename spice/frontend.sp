@@ -1,6 +1,7 @@
 * Drawn core: OTA1 with its CMFB, Cf1, the integrator switches, the int1 DAC units and the input bootstraps
 * Each summing node leaves as two ports, the network side (sp, sn) and the OTA gate side (gp, gn), which the
 * level above joins and the loop-gain bench breaks.
+
 * LEAF CELLS
 * Paths are relative to this file, so that a configuration listing frontend alone still finds them.
 .include ../build/xschem/ota1.spice
