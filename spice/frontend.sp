@@ -1,6 +1,14 @@
 * Drawn core: OTA1 with its CMFB, Cf1, the integrator switches, the int1 DAC units and the input bootstraps
 * Each summing node leaves as two ports, the network side (sp, sn) and the OTA gate side (gp, gn), which the
 * level above joins and the loop-gain bench breaks.
+
+* LEAF CELLS
+* Paths are relative to this file, so that a configuration listing frontend alone still finds them.
+.include ../build/xschem/ota1.spice
+.include ../build/xschem/intsw.spice
+.include ../build/xschem/bootsw.spice
+.include ../build/xschem/dac1slice.spice
+
 .subckt frontend vinp vinn x1p x1n sp sn gp gn vcm vcmi vbp vbpc vbnc vbn vrefp vrefn
 + p1 p1b p2 p2b p1d p1db rst rstb
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
@@ -33,14 +41,4 @@ xu5 topp topn vinp vinn ginp ginn vrefp vrefn gpp5 gpn5 gnp5 gnn5 vdd vss dac1sl
 xu6 topp topn vinp vinn ginp ginn vrefp vrefn gpp6 gpn6 gnp6 gnn6 vdd vss dac1slice
 xu7 topp topn vinp vinn ginp ginn vrefp vrefn gpp7 gpn7 gnp7 gnn7 vdd vss dac1slice
 
-* WIRE LOADS
-* Estimates for the schematic only: the extracted core brings its own, and LVS ignores these.
-xwsp sp vss cparasitic c=30f
-xwsn sn vss cparasitic c=30f
-xwop x1p vss cparasitic c=50f
-xwon x1n vss cparasitic c=50f
-xwtp topp vss cparasitic c=40f
-xwtn topn vss cparasitic c=40f
-xwgp ginp vss cparasitic c=20f
-xwgn ginn vss cparasitic c=20f
 .ends frontend
