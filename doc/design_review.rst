@@ -105,7 +105,8 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - medium
      - The comparator is sized at the outermost trip points.
      - ``comp`` runs the +218.75 mV comparator (locked row), ``comp_low`` the -218.75 mV one (project row),
-       40 samples each.
+       40 samples each at tt_1v20_27c, and the project rows ``comp_offset_slow`` and
+       ``comp_offset_low_slow`` hold both to 10 mV over 40 samples at ss_1v14_m40c.
    * - C2
      - A bias cell that never starts passes the start-up row, because its leakage is also its final current;
        and the chip has two bias cells.
@@ -113,3 +114,74 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - The bench ramps both bias cells with their OTAs as loads, checks the final current against its design
        value, and prints a failing start-up time for a cell that stays dead.
      - ``bias`` prints ``startup_us`` (the later cell) and ``live_pct``.
+
+Second review
+-------------
+
+The landed first circuit and the plan's second part (OTA1 at the fast corner, drawn core, model, logic
+flow, datasheet) were read a second time, as netlists, results and the whole-loop waveforms of a CI run.
+Nothing was simulated for that reading; the fixes below were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R13
+     - OTA1's folding sinks were 720/1 um devices in weak inversion, so with the top sources they made 37%
+       of its noise, and the noise row failed at ff_1v26_85c (62.8 uV).
+     - high
+     - Sinks and top sources in strong inversion (100/2 um and 110/1 um, 10 um fingers), with local
+       references for their gates. Design target 54 uV at every corner.
+     - ``noise`` at the three corners (@NOISE@); ``make crossings``.
+   * - R14
+     - One cascode level gave about 55 dB: gain 54.66 dB and swing 398.8 mV at ff_1v26_85c.
+     - high
+     - Gain boosting of OTA1's NMOS cascodes (one PMOS-input booster per side), targets 58 dB and 500 mV.
+       The boosters' slow doublet is checked by the 0.2% settling row.
+     - ``ota1`` in its own network (@OTA1@); ``int1_settle`` at the three corners (@SETTLE@).
+   * - R15
+     - Extraction makes one PSP instance of every finger; the first cut's OTA1 had 928 fingers.
+     - high
+     - OTA1 has 157 fingers and OTA2 132 (10 um fingers, valid in this kit's model).
+     - @R15@
+   * - R16
+     - In kind analog a row fails while its bench holds a listed cell that has no layout.
+     - high
+     - signoff/frontend.toml lists frontend alone; its schematic includes its leaf netlists, and the
+       int1_settle deck includes the neighbouring schematic cells.
+     - ``signoff run signoff/frontend.toml`` (@FRONTEND@).
+   * - R17
+     - Inside an extracted cell, device names change and nested paths are not rewritten, so capacitance
+       reads and anchors on inner nodes break silently.
+     - high
+     - The OTA, noise and int1 benches hold the core as a top-level instance (benches/lib/network.sp)
+       and bring each CMFB node out through a zero-volt source at the top level. @R17@
+     - ``ota1``, ``ota2``, ``noise`` and ``int1_settle`` at the three corners.
+   * - R18
+     - int1 and the DAC level would both have held the core's parts, and a Cf1 drawn as units against a
+       one-square schematic differs by 1.1% in area.
+     - medium
+     - spice/frontend.sp is the one level that holds OTA1, Cf1, the switches, units and bootstraps;
+       spice/int1.sp holds it with the bias cell and drivers and replaces the old int1 and DAC levels.
+       Cf1 is written as 32 units of 9.07 um (m=32) and drawn so.
+     - LVS of frontend; ``mod_dc``.
+   * - R19
+     - model_agree cannot catch a broken parameter path, since an ideal model agrees within 0.03%.
+     - medium
+     - Peak-agreement project rows and a low-gain test case come with the model.
+     - Open: the model is not built yet (signoff/pending).
+   * - R20
+     - The OTA outputs started at the supply and their common-mode fall in reset pulled vcmi, and the
+       summing nodes tied to it, 190 mV down at tt; the first counted cycle opened with OTA1's input
+       common mode 54 to 75 mV low.
+     - medium
+     - vcmi comes from 20 uA into 10.8 kohm (was 4 uA into 54 kohm), and OTA1's strong-inversion sinks
+       load the CMFB node far less, so the common mode is in before rst_n rises. rst_n stays 16 cycles.
+     - Project row ``int1_input_cm``: mean summing-node voltage against vcmi at the first counted cycle,
+       at most 10 mV (@R20@).
+
