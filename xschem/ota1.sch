@@ -66,13 +66,13 @@ C {devices/lab_pin.sym} 320 230 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 lab=vsp}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l31 lab=tp}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l32 lab=vdd}
-T {top source, 0.56 of the tail, so a fully steered pair never starves the cascode} 340 190 0 0 0.2 0.2 {}
+T {top source, 0.56 of the tail: a steered pair must not starve the cascode} 340 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M9 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l34 lab=vsp}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l36 lab=vdd}
-T {top source, 0.56 of the tail, so a fully steered pair never starves the cascode} 640 190 0 0 0.2 0.2 {}
+T {top source, 0.56 of the tail: a steered pair must not starve the cascode} 640 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 lab=tp}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l38 lab=vpc}
@@ -130,7 +130,7 @@ T {follower, fold reference tracks the sink} 40 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=R1 w=0.5u l=144u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 300 1010 0 0 {name=l73 lab=vfr}
 C {devices/lab_pin.sym} 300 1070 0 0 {name=l74 lab=vss}
-T {fold reference, about 0.7 of the sink saturation voltage} 340 970 0 0 0.2 0.2 {}
+T {follower load, fold nodes near the sink saturation voltage} 340 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1010 0 0 {name=l75 lab=outp}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=l76 lab=cmc}
@@ -142,7 +142,7 @@ T {CMFB sense, 150 fF} 940 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1040 0 0 {name=C3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1010 0 0 {name=l79 lab=ap}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l80 lab=bp}
-T {CMFB refresh, 55 fF, loads each output like 1.8 Mohm} 1240 970 0 0 0.2 0.2 {}
+T {CMFB refresh, 55 fF; it loads each output like 1.8 Mohm, so a larger one costs gain} 1240 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1040 0 0 {name=C4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l81 lab=an}
 C {devices/lab_pin.sym} 1500 1070 0 0 {name=l82 lab=bn}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 620 1530 0 0 {name=l95 lab=gbp}
 C {devices/lab_pin.sym} 580 1560 0 0 {name=l96 lab=vsn}
 C {devices/lab_pin.sym} 620 1590 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l98 lab=vss}
-T {booster load, 0.4 of its tail} 640 1490 0 0 0.2 0.2 {}
+T {booster load on vsn, about half its tail} 640 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1560 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1530 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 880 1560 0 0 {name=l100 lab=vsp}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 20 1790 0 0 {name=l111 lab=gbn}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l112 lab=vsn}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l114 lab=vss}
-T {booster load, 0.4 of its tail} 40 1750 0 0 0.2 0.2 {}
+T {booster load on vsn, about half its tail} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=M38 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1790 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 280 1820 0 0 {name=l116 lab=vsp}
