@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vsp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ts}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 218 uA at tt, 146 uA at ss} 40 -70 0 0 0.2 0.2 {}
+T {tail, 248 uA at tt, 169 uA at ss} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ts}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=inp}
@@ -42,13 +42,13 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=fp}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=cmc}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {folding sink, gm/Id 11, long for flicker} 940 -70 0 0 0.2 0.2 {}
+T {folding sink, gm/Id 10 at tt, long for flicker} 940 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=fn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=cmc}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {folding sink, gm/Id 11, long for flicker} 1240 -70 0 0 0.2 0.2 {}
+T {folding sink, gm/Id 10 at tt, long for flicker} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=gbp}
@@ -66,13 +66,13 @@ C {devices/lab_pin.sym} 320 230 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 lab=vsp}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l31 lab=tp}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l32 lab=vdd}
-T {top source, 0.56 of the tail: a steered pair must not starve the cascode} 340 190 0 0 0.2 0.2 {}
+T {top source, 0.57 of the tail: a steered pair must not starve the cascode} 340 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M9 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l34 lab=vsp}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l36 lab=vdd}
-T {top source, 0.56 of the tail: a steered pair must not starve the cascode} 640 190 0 0 0.2 0.2 {}
+T {top source, 0.57 of the tail: a steered pair must not starve the cascode} 640 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 lab=tp}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l38 lab=vpc}
@@ -172,13 +172,13 @@ C {devices/lab_pin.sym} 620 1530 0 0 {name=l95 lab=gbp}
 C {devices/lab_pin.sym} 580 1560 0 0 {name=l96 lab=vsn}
 C {devices/lab_pin.sym} 620 1590 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l98 lab=vss}
-T {booster load on vsn, about half its tail} 640 1490 0 0 0.2 0.2 {}
+T {booster load on vsn, 0.4 of its tail} 640 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1560 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1530 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 880 1560 0 0 {name=l100 lab=vsp}
 C {devices/lab_pin.sym} 920 1590 0 0 {name=l101 lab=btp}
 C {devices/lab_pin.sym} 920 1560 0 0 {name=l102 lab=vdd}
-T {booster tail, 22 uA at tt} 940 1490 0 0 0.2 0.2 {}
+T {booster tail, 27 uA at tt} 940 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=M35 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l103 lab=btn}
 C {devices/lab_pin.sym} 1180 1560 0 0 {name=l104 lab=fn}
@@ -196,13 +196,13 @@ C {devices/lab_pin.sym} 20 1790 0 0 {name=l111 lab=gbn}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l112 lab=vsn}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l114 lab=vss}
-T {booster load on vsn, about half its tail} 40 1750 0 0 0.2 0.2 {}
+T {booster load on vsn, 0.4 of its tail} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=M38 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1790 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 280 1820 0 0 {name=l116 lab=vsp}
 C {devices/lab_pin.sym} 320 1850 0 0 {name=l117 lab=btn}
 C {devices/lab_pin.sym} 320 1820 0 0 {name=l118 lab=vdd}
-T {booster tail, 22 uA at tt} 340 1750 0 0 0.2 0.2 {}
+T {booster tail, 27 uA at tt} 340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l119 lab=outp}
 C {devices/lab_pin.sym} -20 2080 0 0 {name=l120 lab=p1}
