@@ -47,13 +47,22 @@ clean:
 
 # Everything CI runs: build, measurement tests, every configuration, the pending list.
 check: test
+	@mkdir -p build/check
+	@# The configurations run side by side, since the whole-modulator jobs set the wall time.
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait
+	@failed=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	    cat build/check/$$name.log; \
+	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$failed
 
 # Each block's shortest bench once at every crossing of the supply, temperature and
 # process ranges, two runs at a time. Outside CI: about ten minutes.

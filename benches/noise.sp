@@ -4,6 +4,12 @@ DATSAM in-band noise of both integrators in the integrating phase
 .include $ROOT/spice/int2.sp
 .include $ROOT/benches/lib/network.sp
 
+* REFERENCE UNIT
+* One int1 unit of the drawn size, both plates grounded, for its capacitance at this corner.
+.param unit_side=9.07u
+.csparam unit_side=unit_side
+xunit 0 0 cap_cmim w={unit_side} l={unit_side}
+
 .control
 * TRANSIENT
 * From power-up (uic: every node at 0 V, the supplies on): from an operating point the first step failed
@@ -101,16 +107,14 @@ print transient held
 wrdata noise_anchor.dat transient held
 
 * CAPACITANCES AND TEMPERATURE
-* Sampling capacitance per side as the kit evaluates it at this corner: int1's eight units, and int2's
-* Ci2 with its eight DAC units.
+* int2's Ci2 and eight DAC units per side as the kit evaluates them at this corner, and one int1 unit of
+* the drawn size beside the circuit. The post step counts int1's units in the netlist, extracted or not.
 setplot new
 let sampling = vector(4)
+let sampling[0] = @c.xunit.c1[capacitance]
+let sampling[1] = const.unit_side
 let sampling[2] = @c.xint2.xci.xcp.c1[capacitance]
 let sampling[3] = @c.xint2.xci.xcn.c1[capacitance]
-let sampling[0] = @c.xcore.xu0.xcp.c1[capacitance] + @c.xcore.xu1.xcp.c1[capacitance] + @c.xcore.xu2.xcp.c1[capacitance] + @c.xcore.xu3.xcp.c1[capacitance]
-let sampling[0] = sampling[0] + @c.xcore.xu4.xcp.c1[capacitance] + @c.xcore.xu5.xcp.c1[capacitance] + @c.xcore.xu6.xcp.c1[capacitance] + @c.xcore.xu7.xcp.c1[capacitance]
-let sampling[1] = @c.xcore.xu0.xcn.c1[capacitance] + @c.xcore.xu1.xcn.c1[capacitance] + @c.xcore.xu2.xcn.c1[capacitance] + @c.xcore.xu3.xcn.c1[capacitance]
-let sampling[1] = sampling[1] + @c.xcore.xu4.xcn.c1[capacitance] + @c.xcore.xu5.xcn.c1[capacitance] + @c.xcore.xu6.xcn.c1[capacitance] + @c.xcore.xu7.xcn.c1[capacitance]
 let sampling[2] = sampling[2] + @c.xint2.xu0.xcp.c1[capacitance] + @c.xint2.xu1.xcp.c1[capacitance] + @c.xint2.xu2.xcp.c1[capacitance] + @c.xint2.xu3.xcp.c1[capacitance]
 let sampling[2] = sampling[2] + @c.xint2.xu4.xcp.c1[capacitance] + @c.xint2.xu5.xcp.c1[capacitance] + @c.xint2.xu6.xcp.c1[capacitance] + @c.xint2.xu7.xcp.c1[capacitance]
 let sampling[3] = sampling[3] + @c.xint2.xu0.xcn.c1[capacitance] + @c.xint2.xu1.xcn.c1[capacitance] + @c.xint2.xu2.xcn.c1[capacitance] + @c.xint2.xu3.xcn.c1[capacitance]

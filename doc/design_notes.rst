@@ -160,6 +160,242 @@ Blocks
      - It read the plate during the p1 edge, where the top switch's charge injection kicks it.
      - The residue is read 1 ns before the edge: 0.004% at tt.
 
+OTA1 redesign
+-------------
+
+OTA1 stays a PMOS-input folded cascode with an SC CMFB on the folding sinks, but every current source now
+runs in strong or moderate inversion from references made inside the cell, and the NMOS cascodes are gain
+boosted. The cell takes only vbp from the bias cell (vbpc, vbnc and vbn stay in its port list, unused).
+
+- M24 copies 11 uA from vbp into three local references: vsn (a diode at the sinks' density), vsp (the
+  density of the tail, top sources and booster tails) and vpc (a narrow diode that puts the top sources at
+  their saturation voltage).
+- The SC CMFB refreshes to vsn instead of vbn, so the sinks sit at their own density when the outputs are
+  at vcm.
+- Each NMOS cascode has a booster: a PMOS pair (fold node against vfr) with a current-source load on vsn,
+  27 uA at tt. vfr is an NMOS follower from vsn with the sinks' channel length, so the fold nodes track the
+  sinks' saturation voltage over the corners.
+- The top sources carry 0.57 of the tail (see the failures below).
+- 2 x 60 fF between the outputs narrows the band of thermal noise that phase 2 folds into the signal band.
+  About two thirds of OTA1's in-band figure came from above 300 MHz.
+- Every finger is at most 10 um wide: 38 MOS devices and 157 fingers, against 928 fingers in the first cut.
+
+The attempts were measured on the old ideal-capacitor fixture, the final circuit on the present benches
+(``signoff sim signoff/datsam.toml BENCH --corner CORNER``, schematic, on the merged tree of this work):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+   * - ota1.dc_gain_db
+     - 61.78
+     - 62.82
+     - 60.38
+   * - ota1.swing_mv
+     - 493.2
+     - 542.6
+     - 416.6
+   * - ota1.pm_deg, worse phase
+     - 75.6
+     - 76.1
+     - 73.6
+   * - ota1.cm_pm_deg, worse phase
+     - 97.4
+     - 96.3
+     - 103.0
+   * - noise.inband_uvrms (OTA1's share)
+     - 46.73 (38.24)
+     - 40.05 (32.96)
+     - 52.53 (42.66)
+   * - int1_settle.settle_ns
+     - @SETTLE_TT@
+     - @SETTLE_SS@
+     - @SETTLE_FF@
+
+The tail carries 248 uA at tt and 169 uA at ss. OTA1 takes 0.75 mW at tt against 0.47 mW before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (old fixture)
+     - Change
+     - Gain dB / PM deg / swing mV
+   * - first cut
+     - none
+     - ff 54.66 / 62.6 / 398.8, noise 62.79 uV
+   * - 1
+     - boosters with mirror loads
+     - tt 59.47 / 11.1 / 549.1
+   * - 2
+     - boosters with current-source loads
+     - ss 60.49 / 67.3 / 599.1, tt 60.35 / 68.5 / 549.2, ff 60.09 / 67.3 / 424.4, noise ff 55.85 uV
+   * - 3, 4
+     - booster pair 10 um, top sources 80 um, refresh 150 then 55 fF
+     - tt 57.71 / 63.9 / 573.8 and 61.27 / 63.5 / 524.3, ff transient stopped
+   * - 5
+     - top sources at half the tail
+     - tt 60.15 / 67.4 / 549.2, ff 59.78 / 66.3 / 149.7 (dead state)
+   * - 6, 7
+     - top sources at 0.64 of the tail, then 120 um with a 190 um tail
+     - ff 56.71 / 67.5 / 399.1 and 57.36 / 63.3 / 424.1
+   * - 8
+     - top sources 110 um, tail 180 um
+     - ss 59.60 / 67.5 / 574.1, tt 59.29 / 68.6 / 524.1, ff 58.68 / 67.6 / 424.2, noise ff 56.73 uV
+   * - 9
+     - 2 x 125 fF between the outputs
+     - ff swing 374.1, noise ff 49.94 uV
+   * - 10 (final)
+     - 2 x 60 fF between the outputs
+     - ff 58.67 / 69.5 / 424.2, noise ff 52.55 uV
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A PMOS finger wider than about 14 um carries too little current (18 um: 12 to 29% short against
+       5 um fingers; scratch deck at -40, 27 and 85 C).
+     - The kit's PMOS model. NMOS fingers follow a smooth narrow-width trend up to 60 um.
+     - Fingers of at most 10 um, where both types stay within 3% of the 5 um density.
+   * - Boosted OTA1 with mirror-loaded boosters: 11.1 degrees of phase margin (ota1 at tt_1v20_27c).
+     - The boosters' NMOS mirror put a pole near 100 MHz inside the booster loop.
+     - A PMOS pair with a plain current-source load on vsn: 68.5 degrees.
+   * - At ff the fold nodes sat 70 mV above the sinks' saturation voltage (scratch).
+     - A fold reference of a current into a resistor spreads 2:1 over the corners, the saturation voltage
+       only 1.7:1.
+     - A follower from the sink reference with the sinks' channel length.
+   * - OTA1 dead for about 1 us at ff_1v26_85c (swing 149.7 mV); in another variant the transient stopped
+       with a time step too small.
+     - With the top sources at half the tail or less, a fully steered pair took the whole sink current,
+       the cascode turned off and its booster held it off.
+     - Top sources at 0.57 of the tail.
+   * - 150 fF refresh capacitors, to bring the CMFB in sooner: 57.7 dB at tt against 61.3 dB.
+     - A refresh capacitor is a switched resistor of 1/(fC), 0.67 Mohm from each output.
+     - Back to 55 fF.
+   * - 2 x 125 fF between the outputs: swing 374.1 mV at ff_1v26_85c.
+     - At +-0.4 V out the output common mode fell 70 mV after a CMFB edge and took 150 ns to recover.
+     - 2 x 60 fF.
+
+After power-up with reset held, int1's output common mode comes within 50 mV of vcm after 13, 15 and 18
+cycles at ss, tt and ff (scratch runs of the noise deck). The CMFB node needs about eight cycles to climb,
+then the error falls by about a quarter each cycle, the ratio of the refresh to the sense capacitors.
+
+Reset and common mode
+---------------------
+
+In the CI run of the first cut the OTA outputs started at the supply, and their common-mode fall in reset
+pulled vcmi through Cf1 and the reset switches. In ``make loop8`` at tt_1v20_27c, vcmi fell from 246 to
+58 mV in cycles 6 to 15 and the first counted cycle opened with OTA1's input common mode 101 mV below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Input common-mode error 101 mV at the first cycle after reset (``make loop8``, tt_1v20_27c).
+     - vcmi was 4 uA into 54 kohm with 1 pF, and the reset ties 8 pF of Cf1 to it while the outputs fall
+       0.55 V.
+     - vcmi from 20 uA into 10.8 kohm: 24 mV with the first-cut OTA1. With the redesigned OTA1 the error
+       at the first counted cycle of mod_dc (16 reset and 16 settle-in cycles) is 1.58, 1.51 and 2.19 mV
+       at tt, ss and ff (mod_dc with 1 counted cycle, ``DATSAM_MOD_DC_CYCLES="16 1"``).
+
+OTA2 at the 85 C crossings
+--------------------------
+
+The first cut of OTA2 met its swing row at the three sign-off corners but gave 313.7 mV at ff_1v14_85c
+and 377.9 mV at ss_1v14_85c on the present bench. Each output had three NMOS devices under it (a 300/1 um
+weak-inversion sink, a sink cascode and the output cascode), and the cascode gates came from the shared
+bias cell, whose resistor drops do not track the top sources' saturation voltage. We took the sink
+cascodes out and gave OTA2 its own references (sinks at gm/Id 10 at 85 C, 60/2 um; a low-density diode
+for the NMOS cascodes; a top-source density below that of vbp), with 10 um fingers: 132 devices in place
+of 417. OTA2 draws 200 uA at tt, 30 uA more than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+     - ff_1v14_85c
+     - ss_1v14_85c
+   * - ota2.swing_mv
+     - 637.0
+     - 695.5
+     - 532.2
+     - 476.9
+     - 510.1
+   * - ota2.pm_deg
+     - 81.24
+     - 82.41
+     - 80.26
+     - 80.45
+     - 81.12
+   * - ota2.dc_gain_db
+     - 48.33
+     - 50.25
+     - 47.18
+     - 46.93
+     - 47.05
+
+The DC gain falls from 55 to 61 dB to 47 to 50 dB, since the NMOS side's output resistance is now the
+sink's 20 to 26 kohm times the cascode's gain. With a feedback factor of about 0.22, int2 then leaks about
+2% a cycle, which moves the second NTF zero to 0.98 and raises the in-band quantization noise by about
+0.2 dB (27.5 to 28.3 uV, an estimate). noise.int2_uvrms is 15.74 uV at ff_1v26_85c against 15.90 before.
+A second attempt with 90/3 um sinks gave 428.1 mV at ff_1v14_85c, because the larger sink gates slowed the
+CMFB and the outputs had not settled by the end of the bench's transient.
+
+Drawn core
+----------
+
+The drawn core is one Magic script, layout/frontend.tcl. Devices come from the kit's generators with gate
+contacts below each finger; sources and drains rise to metal3 tracks above each row, gates drop to tracks
+below it, and each net's tracks meet on metal4 spines. The unit array (22 x 6 plates: a dummy ring around
+16 Cf1 columns, with the 16 DAC units in the middle four columns) sits above the rows; its p and n halves
+mirror about the horizontal axis. OTA pairs are split ABBA, with a dummy finger at each end of the input
+pair. The core is 323 x 342 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS reported vinp shorted to vinn and every port to vss.
+     - Magic's load read the previous run's frontend.mag from build/, so old geometry survived.
+     - The script deletes its old cells first.
+   * - Drain and source of single-finger devices shorted.
+     - The MOS generator labels one finger D, S, G and several D0, S1, G0; a missing label leaves the
+       cursor where it was.
+     - Label names chosen by finger count.
+   * - LVS saw no resistor.
+     - Magic writes the rppd without EXTBlock (111/0).
+     - layout/extblock.py adds the layer over the rppd's pSD.
+   * - DRC: M2.b (40), TV1.d (71), M3.d (1).
+     - The generator's gate and drain stubs 0.1 um apart on 0.5 um devices; TopMetal1 must enclose
+       TopVia1 by 0.42 um; a missing pad at the resistor's via stack.
+     - Short gates stay on metal1 and drop below the device; metal6 runs 0.32 um past every via area
+       with a 3 um row gap; a metal3 pad.
+   * - The schematic's estimated wire loads failed LVS.
+     - signoff's LVS refuses ideal elements, cparasitic among them.
+     - They left spice/frontend.sp; the benches simulate the extracted core (2.6 pF of wiring in all).
+   * - Extracted settling 47.5 ns against 10.1 ns on the schematic.
+     - p1 and p2 ran beside OTA bias and booster nodes (2.6 fF p1 to a booster gate), and the input risers
+       beside the unit bottom plates (3.8 fF per unit).
+     - CMFB switches moved to the switch rows, input tracks shielded by vss, summing-path tracks ordered
+       topp, sp, vcmi, sn, topn, top-plate spines in the column gaps: @CORE_SETTLE@.
+
+Top-plate coupling still differs from unit to unit, 1.6 to 4.4 fF on a 125 fF unit, which another
+routing pass should even out.
+
 Limits still missed
 -------------------
 

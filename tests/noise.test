@@ -68,4 +68,68 @@ test stage-1 {int2 noise through g1 = 0.25 at OSR 32} -body {
     format %.4f [noise::second_stage_factor 0.25 32]
 } -result 0.0514
 
+
+# SAMPLING UNITS FROM A NETLIST
+
+set flat_netlist {
+.subckt frontend a b vss
+X1 topp n1 cap_cmim l=9.07u w=9.07u
+X2 topp n2 cap_cmim l=9.07u w=9.07u m=2
+X3 topn n3 cap_cmim l=9.07u w=9.07u
+X4 n4 topp cap_cmim l=9.07u w=9.07u
+X5 topn n5 vss vss sg13_lv_nmos w=1u l=0.13u
+.ends frontend
+}
+
+set deep_netlist {
+.subckt slice top bottom
+XCP top bottom cap_cmim w=9.07u
++ l=9.07u m=1
+.ends slice
+.subckt pair left right
+xa left k slice
+xb right k slice
+.ends pair
+.subckt frontend a b
+xp topp topn pair
+xq topp other pair
+.ends frontend
+}
+
+test units-1 {a flat extraction: units by their top plate, m counted} -body {
+    set found [noise::cmim_on $flat_netlist frontend {topp topn}]
+    list [llength [dict get $found topp]] [llength [dict get $found topn]] [lindex [dict get $found topp] 1]
+} -result {2 1 {9.07e-6 9.07e-6 2}}
+
+test units-2 {a schematic: units found through two levels of subcircuits} -body {
+    set found [noise::cmim_on $deep_netlist frontend {topp topn}]
+    list [llength [dict get $found topp]] [llength [dict get $found topn]]
+} -result {2 1}
+
+test units-3 {eight units per side of 125 fF make 1 pF, unequal sides kept apart} -body {
+    set unit [list 9.07e-6 9.07e-6 1]
+    set found [dict create topp [lrepeat 8 $unit] topn [lrepeat 4 $unit]]
+    lmap value [noise::unit_sum $found 125e-15 9.07e-6] {format %.3e $value}
+} -result {1.000e-12 5.000e-13}
+
+test units-4 {a unit of another size is refused} -body {
+    noise::unit_sum [dict create topp {{9.07e-6 9.07e-6 1}} topn {{12e-6 9.07e-6 1}}] 125e-15 9.07e-6
+} -returnCodes error -match glob -result {*not the reference*}
+
+test units-5 {a side without units is refused} -body {
+    noise::unit_sum [noise::cmim_on $flat_netlist frontend {topp}] 125e-15 9.07e-6
+} -returnCodes error -match glob -result {*no unit capacitor on topn}
+
+test units-6 {a netlist without the cell is refused} -body {
+    noise::cmim_on $flat_netlist core {topp topn}
+} -returnCodes error -match glob -result {*no subcircuit core*}
+
+test units-7 {a garbled length is refused} -body {
+    noise::cmim_on {
+.subckt frontend a
+X1 topp n1 cap_cmim l=9.07q w=9.07u
+.ends
+} frontend {topp}
+} -returnCodes error -match glob -result {*is not a length}
+
 cleanupTests

@@ -61,3 +61,124 @@ proc noise::second_stage_factor {g1 osr} {
     }
     return [expr {$sum / $steps / ($g1 ** 2)}]
 }
+
+# SAMPLING CAPACITORS FROM THE NETLIST
+# Every cap_cmim under cell whose top plate (its first node) lands on one of the named nodes of that cell,
+# through any depth of subcircuits defined in the same text. The cell may be a schematic level or a flat
+# extraction. Returns a dict from node to its list of {w l m}, lengths in metres.
+proc noise::cmim_on {text cell nodes} {
+    set subckts [dict create]
+    set current ""
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        switch -- [lindex $words 0] {
+            .subckt {
+                set current [lindex $words 1]
+                dict set subckts $current ports [lrange $words 2 end]
+                dict set subckts $current lines {}
+            }
+            .ends {
+                set current ""
+            }
+            default {
+                if {$current ne "" && [string index [lindex $words 0] 0] eq "x"} {
+                    dict with subckts $current {
+                        lappend lines [lrange $words 1 end]
+                    }
+                }
+            }
+        }
+    }
+    if {![dict exists $subckts $cell]} {
+        error "noise: no subcircuit $cell in the netlist"
+    }
+    set found [dict create]
+    foreach node $nodes {
+        dict set found $node {}
+    }
+    noise::walk $subckts $cell [dict create] $nodes found 0
+    return $found
+}
+
+proc noise::walk {subckts cell map wanted foundName depth} {
+    upvar $foundName found
+    if {$depth > 20} {
+        error "noise: subcircuits nest deeper than 20 under $cell"
+    }
+    foreach words [dict get $subckts $cell lines] {
+        set pins {}
+        set params [dict create]
+        set model ""
+        foreach word $words {
+            if {[string first = $word] > 0} {
+                lassign [split $word =] key value
+                dict set params $key $value
+            } elseif {[dict size $params] == 0} {
+                lappend pins $word
+            }
+        }
+        set model [lindex $pins end]
+        set pins [lrange $pins 0 end-1]
+        # Nodes of this level, named as at the top cell where they are its ports
+        set outer {}
+        foreach pin $pins {
+            if {$depth == 0} {
+                lappend outer $pin
+            } elseif {[dict exists $map $pin]} {
+                lappend outer [dict get $map $pin]
+            } else {
+                lappend outer "$cell$depth:$pin"
+            }
+        }
+        if {$model eq "cap_cmim"} {
+            set top [lindex $outer 0]
+            if {[lsearch -exact $wanted $top] >= 0} {
+                foreach key {w l} {
+                    if {![dict exists $params $key]} {
+                        error "noise: a cap_cmim on $top has no $key"
+                    }
+                }
+                set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+                dict lappend found $top [list [noise::length [dict get $params w]] [noise::length [dict get $params l]] $m]
+            }
+        } elseif {[dict exists $subckts $model]} {
+            set inner [dict create]
+            foreach port [dict get $subckts $model ports] node $outer {
+                dict set inner $port $node
+            }
+            noise::walk $subckts $model $inner $wanted found [expr {$depth + 1}]
+        }
+    }
+}
+
+# A SPICE length such as 9.07u, in metres.
+proc noise::length {word} {
+    if {![regexp {^([0-9.eE+-]+)(u|n|m)?$} $word -> number unit]} {
+        error "noise: '$word' is not a length"
+    }
+    return [expr {$number * [dict get {u 1e-6 n 1e-9 m 1e-3 {} 1.0} $unit]}]
+}
+
+# Capacitance on each of the nodes topp and topn: the number of units found there, each of the reference
+# unit's capacitance. A unit of another size is refused, since the reference holds for its size alone.
+proc noise::unit_sum {units reference side} {
+    set sums {}
+    foreach node {topp topn} {
+        if {![dict exists $units $node] || [llength [dict get $units $node]] == 0} {
+            error "noise: no unit capacitor on $node"
+        }
+        set count 0
+        foreach unit [dict get $units $node] {
+            lassign $unit w l m
+            if {abs($w - $side) > 1e-3 * $side || abs($l - $side) > 1e-3 * $side} {
+                error "noise: a unit on $node is $w by $l m, not the reference $side m"
+            }
+            incr count $m
+        }
+        lappend sums [expr {$count * $reference}]
+    }
+    return $sums
+}

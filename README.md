@@ -7,7 +7,9 @@ bench. The feedback DAC rotates its eight unit capacitors by data weighted avera
 shapes their mismatch out of band. A test-mode pin bypasses the rotation, so that a tester can screen
 unit mismatch from the bitstream.
 
-Everything is built from sg13_lv MOS, cap_cmim and rppd at 1.14 to 1.26 V and -40 to 85 C.
+Everything is built from sg13_lv MOS, cap_cmim and rppd at 1.14 to 1.26 V and -40 to 85 C. The first
+integrator's core (OTA1, Cf1, its switches, the sixteen DAC units and the input bootstraps) is drawn in
+Magic and signed off as the cell frontend; every bench that holds it simulates its extracted netlist.
 
 ```
  vinp/vinn ─►[ int1: OTA1, Cf1 4 pF ]─x1─►[ int2: OTA2, Cf2 200 fF ]─y─►[ flash: 8 StrongARM + rppd ladder ]
@@ -71,7 +73,7 @@ which CI prints.
 | vrefp, vrefn | analog in | 0.85 V and 0.35 V from the bench |
 | vcm | analog in | 0.6 V from the bench, output common mode of both OTAs |
 | clk | in | 10 MHz, 50% duty; phase 1 while high |
-| rst_n | in | low: integrators reset (summing nodes at VCMI, outputs shorted p to n), DWA pointer and code cleared; the CMFB keeps running. Hold it low for at least 16 clock cycles after power-up, so that the OTAs' output common mode settles |
+| rst_n | in | low: integrators reset (summing nodes at VCMI, outputs shorted p to n), DWA pointer and code cleared; the CMFB keeps running. Hold it low for at least 16 clock cycles after power-up, and allow 16 more cycles before the output is used: the OTAs' output common mode is then in, and OTA1's input common mode within 10 mV of VCMI (row int1_input_cm) |
 | tmode | in | high: DWA bypassed, units used in thermometer order from unit 0 |
 | code[3:0] | out | output code 0 to 8, registered at the end of each phase 2 |
 | vdd, vss | supply | 1.14 to 1.26 V |
@@ -83,8 +85,8 @@ in Icarus.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Icarus Verilog, Verilator with g++, the IHP SG13G2 kit under PDK_ROOT, Tcl with
-tcllib, and `signoff`, the sign-off command installed on the chip machine. signoff runs the benches at
+The project needs ngspice 45, xschem, Magic, KLayout's Python module (PYTHON_EXE), Icarus Verilog, Verilator
+with g++, the IHP SG13G2 kit under PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off command installed on the chip machine. signoff runs the benches at
 the corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -96,17 +98,22 @@ On a fresh machine, from the project's root:
     make check        # CI: netlists, logic, measurement tests, signoff run, pending list
 
 `make test` runs the measurement tests alone and `make bench BENCH=ota1 CORNER=ss_1v14_m40c` one bench
-at one corner. `make loop8` runs the whole loop for eight cycles to measure its run time.
+at one corner. `make loop8` runs the whole loop for eight cycles to measure its run time. `make layout`
+draws the core into build/layout, `make layout-png` redraws doc/frontend_layout.png, and `make crossings`
+runs each block's shortest bench at the crossings of supply, temperature and passives (outside CI,
+doc/crossings.rst).
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (schematics) |
-| spice/ | hand-written levels: dac, int1, int2, quantizer, dwa_logic, datsam |
+| spice/ | hand-written levels: frontend (the drawn core), int1, int2, quantizer, dwa_logic, datsam |
+| layout/ | Magic script of the core, and the scripts that finish its GDS and draw its PNG |
 | rtl/ | DWA logic |
 | benches/ | ngspice decks, the whole-modulator command and their Tcl measurements (benches/lib) |
 | tb/ | logic benches |
 | tests/ | tcltest files for the measurements, cases and fault patches |
-| signoff/ | configuration, locked limits (a copy) and the pending list |
+| signoff/ | configurations (datsam, frontend), locked limits (copies) and the pending list |
+| scripts/ | netlisting, logic build and the crossings run |
 | doc/ | review table, run-time record and design notes |
