@@ -11,10 +11,10 @@ load frontend -silent
 # Total width in um, length in um, fingers, as in xschem/ota1.sch (where w is the total over ng).
 array set ota {
     tail     {180 1 18}    pair     {120 0.25 12}  sink     {100 2 10}    casn     {50 0.5 5}
-    top      {100 1 10}    casp     {160 0.5 16}   refin    {15.6 1 2}    refn     {5.4 2 1}
+    top      {110 1 11}    casp     {160 0.5 16}   refin    {15.6 1 2}    refn     {5.4 2 1}
     refp     {10 1 1}      refc     {3 1 1}        follower {16 2 2}      boostin  {5 0.5 1}
     boostn   {4.4 2 1}     boostp   {20 1 2}       cmfbc    {10 10}       cmfbs    {6 6}
-    res      {0.5 144}
+    res      {0.5 144}     refdiode {4.8 2 1}      comp     {6.3 6.3}
 }
 
 # GRID AND PITCHES
@@ -238,7 +238,7 @@ set otapmos [concat [pair top tp vsp vdd tn vsp vdd] [list [dev m1 tail ts vsp v
     [list [dev m34 boostp btp vsp vdd] [dev m31 boostin gbp fp btp] [dev m32 boostin vss vfr btp]] \
     [list [dev m36 boostin vss vfr btn] [dev m35 boostin gbn fn btn] [dev m38 boostp btn vsp vdd]]]
 set otanmos [concat [pair sink fp cmc vss fn cmc vss] [pair casn x1p gbp fp x1n gbn fn] \
-    [list [dev m33 boostn gbp vsn vss] [dev m25 refn vsn vsn vss] [dev m26 refn vsp vsn vss]] \
+    [list [dev m33 boostn gbp vsn vss] [dev m25 refdiode vsn vsn vss] [dev m26 refn vsp vsn vss]] \
     [list [dev m28 refn vpc vsn vss] [dev m30 follower vdd vsn vfr] [dev m37 boostn gbn vsn vss]]]
 # The CMFB switches join the switch rows, which keeps the clocks out of the OTA's channels.
 set cmfbn {
@@ -382,13 +382,15 @@ foreach {c1 c2 inner} {1 8 8 13 20 13} {
     }
 }
 
-# BOOTSTRAP AND CMFB CAPACITORS
+# BOOTSTRAP, CMFB AND COMPENSATION CAPACITORS
 # Their spines run some 200 um down to the OTA rows, so they keep 1.5 um apart, and each output
-# has a CMFB node on either side.
+# has a CMFB node on either side. The compensation pair sits between the CMFB and bootstrap
+# capacitors, one plate each way, so that both outputs see one top and one bottom plate.
 set band {cmap cmbp x1p cmc x1n cmbn cman btopp botp btopn botn}
 set capy [expr {$arrayy + 2.0}]
 foreach {inst side topnet botnet} [list c3 [lindex $ota(cmfbs) 0] cmap cmbp c4 [lindex $ota(cmfbs) 0] cman cmbn \
-        c1 [lindex $ota(cmfbc) 0] x1p cmc c2 [lindex $ota(cmfbc) 0] x1n cmc cbp 25 btopp botp cbn 25 btopn botn] {
+        c1 [lindex $ota(cmfbc) 0] x1p cmc c2 [lindex $ota(cmfbc) 0] x1n cmc \
+        c5 [lindex $ota(comp) 0] x1p x1n c6 [lindex $ota(comp) 0] x1n x1p cbp 25 btopp botp cbn 25 btopn botn] {
     cmim $inst $side 24.5 $capy $topnet $botnet [expr {4.3 + 1.8 * [lsearch $band $topnet]}] [expr {4.3 + 1.8 * [lsearch $band $botnet]}]
     set capy [expr {$capy + $side + 1.2 + 5.0}]
 }
