@@ -184,7 +184,7 @@ foreach level $levels {
     set folder [file join $env(SIGNOFF_DIR) level_$level]
     set log [file join $folder run.log]
     set text [text_of $log]
-    if {$status($level) ne "ok" || [regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)} $text line]} {
+    if {$status($level) ne "ok" || [regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*failed to load|Cannot open shared library.*)} $text line]} {
         puts stderr "mod_dc: level $level: ngspice $status($level) [expr {[info exists line] ? $line : ""}]; see $log"
         incr failed
         continue
