@@ -31,6 +31,11 @@ Device count
 The first cut had 930: each comparator had 42 devices (a self-timed early reset of 15), and each
 integrator a bootstrapped reset short of 11 and a CMFB reset switch.
 
+With the drawn core, every bench that holds frontend simulates its extraction: 235 MOS fingers (157 of
+them OTA1's), 140 cmim, one rppd and about 1200 wiring capacitors, in place of the schematic's 114 MOS.
+OTA1 has 38 devices and OTA2 31, each finger at most 10 um. Had OTA1 kept its first cut's 928 fingers,
+the extracted core would have held 1006 MOS.
+
 First whole-loop run
 --------------------
 
@@ -135,6 +140,40 @@ In a run of mod_dc at tt_1v20_27c and ss_1v14_m40c (six level jobs and three com
 cores, a netlist that still held the CMFB node in reset, 5 reset cycles), each level ran its 155 cycles
 in 1900 to 1962 s of analysis: about 82000 timepoints, 530 a cycle, 12.6 s a cycle. With 16 reset cycles
 a level runs 165 cycles.
+
+Extracted core
+--------------
+
+Runs of 16 reset, 16 settle-in and one counted cycle at 0 V (``DATSAM_MOD_DC_CYCLES="16 1"``), three at
+once beside the crossings run, about eight busy cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Timepoints a cycle
+     - CPU a cycle
+   * - schematic core, redesigned OTA1, first-cut OTA2
+     - tt_1v20_27c
+     - 553
+     - 12.5 s
+   * - extracted core, redesigned OTAs
+     - tt_1v20_27c
+     - 556
+     - 16.6 s
+   * - extracted core, redesigned OTAs
+     - ss_1v14_m40c
+     - 562
+     - 16.8 s
+   * - extracted core, redesigned OTAs
+     - ff_1v26_85c
+     - 543
+     - 17.1 s
+
+In two 24-cycle runs on a similarly busy machine, an extraction of the core with an intermediate OTA1 took 30.8 ms a
+timepoint against 28.2 ms for the schematic, so the extracted core costs about 10% of the whole loop's
+time; the rest of the rise comes from the busier machine. The timepoints a cycle did not change.
 
 CI runs
 -------

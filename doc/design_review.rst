@@ -137,30 +137,30 @@ Nothing was simulated for that reading; the fixes below were.
      - high
      - Sinks and top sources in strong inversion (100/2 um and 110/1 um, 10 um fingers), with local
        references for their gates. Design target 54 uV at every corner.
-     - ``noise`` at the three corners (@NOISE@); ``make crossings``.
+     - ``noise`` at the three corners (extracted core: 42.98, 36.87 and 48.17 uV at tt, ss and ff); ``make crossings``.
    * - R14
      - One cascode level gave about 55 dB: gain 54.66 dB and swing 398.8 mV at ff_1v26_85c.
      - high
      - Gain boosting of OTA1's NMOS cascodes (one PMOS-input booster per side), targets 58 dB and 500 mV.
        The boosters' slow doublet is checked by the 0.2% settling row.
-     - ``ota1`` in its own network (@OTA1@); ``int1_settle`` at the three corners (@SETTLE@).
+     - ``ota1`` in its own network (extracted core: 61.85, 62.91 and 60.42 dB, swing 497.9, 551.6 and 405.3 mV at tt, ss and ff); ``int1_settle`` at the three corners (extracted core: 24.04, 24.48 and 23.90 ns).
    * - R15
      - Extraction makes one PSP instance of every finger; the first cut's OTA1 had 928 fingers.
      - high
      - OTA1 has 157 fingers and OTA2 132 (10 um fingers, valid in this kit's model).
-     - @R15@
+     - The extracted core holds 235 MOS fingers (157 of them OTA1's), 140 cmim and one rppd; a whole-loop run of 33 cycles on it is recorded in doc/cpu_budget.rst, and so is the wall time of each CI run.
    * - R16
      - In kind analog a row fails while its bench holds a listed cell that has no layout.
      - high
      - signoff/frontend.toml lists frontend alone; its schematic includes its leaf netlists, and the
        int1_settle deck includes the neighbouring schematic cells.
-     - ``signoff run signoff/frontend.toml`` (@FRONTEND@).
+     - ``signoff run signoff/frontend.toml`` (SIGNOFF PASS: DRC and LVS clean, core_settle met at the three corners, the planted top-plate fault caught by LVS).
    * - R17
      - Inside an extracted cell, device names change and nested paths are not rewritten, so capacitance
        reads and anchors on inner nodes break silently.
      - high
      - The OTA, noise and int1 benches hold the core as a top-level instance (benches/lib/network.sp)
-       and bring each CMFB node out through a zero-volt source at the top level. @R17@
+       and bring each CMFB node out through a zero-volt source at the top level. signoff renames the core's inner nodes on that instance (xcore.xota.cmc becomes xcore.xota_cmc in the extracted netlist). The noise bench counts int1's units in the simulated netlist, schematic or extracted, and takes one unit's capacitance at the corner from a reference unit beside the circuit.
      - ``ota1``, ``ota2``, ``noise`` and ``int1_settle`` at the three corners.
    * - R18
      - int1 and the DAC level would both have held the core's parts, and a Cf1 drawn as units against a
@@ -183,5 +183,6 @@ Nothing was simulated for that reading; the fixes below were.
      - vcmi comes from 20 uA into 10.8 kohm (was 4 uA into 54 kohm), and OTA1's strong-inversion sinks
        load the CMFB node far less, so the common mode is in before rst_n rises. rst_n stays 16 cycles.
      - Project row ``int1_input_cm``: mean summing-node voltage against vcmi at the first counted cycle,
-       at most 10 mV (@R20@).
+       at most 10 mV: 2.12, 2.35 and 2.48 mV at tt, ss and ff on the extracted core (mod_dc with
+       ``DATSAM_MOD_DC_CYCLES="16 1"``, 16 reset, 16 settle-in and one counted cycle at 0 V).
 
