@@ -7,8 +7,8 @@ ecm cm0 0 vdd 0 0.5
 rcm cm0 vcm 50
 
 * BIAS CELLS, EACH ON ITS OWN SUPPLY AMMETER
-* Design supply current of one cell at tt_1v20_27c: 28.5 uA, seven branches of the 4 uA
-* reference and the start-up pull-up. Under half of it at the end means a dead cell.
+* Design supply current of one cell at tt_1v20_27c: 44.5 uA, six branches of the 4 uA reference,
+* the 20 uA vcmi branch and the start-up pull-up. Under half of it at the end means a dead cell.
 vam1 vdd vdd1 0
 vam2 vdd vdd2 0
 xbias1 vbp1 vbpc1 vbnc1 vbn1 vcmi1 vdd1 0 bias
@@ -30,8 +30,8 @@ wrdata bias_tran.dat i(vam1) i(vam2) v(vcmi1) v(vcmi2)
 setplot new
 let cell = vector(2)
 let design = vector(2)
-let design[0] = 28.5e-6
-let design[1] = 28.5e-6
+let design[0] = 44.5e-6
+let design[1] = 44.5e-6
 wrdata bias_design.dat design
 .endc
 .end
