@@ -54,16 +54,16 @@ The comparator runs once without mismatch (``--samples 0``), so no row judges it
 Netlists
 --------
 
-Every figure below is from the schematics of commit 63249a6, with estimated wire loads. OTA1 is the
-first cut, which is being redesigned. Its figures, the bias figures (the bench loads each bias cell
-with an OTA) and the sample figures (the bench holds a bias cell) must be run again on the new
-netlist.
+The figures below come from one run of ``make crossings`` on the tree that this record is committed
+with: the redesigned OTA1 and OTA2, the stiffer vcmi, and the drawn core extracted in the ota1 and ota2
+benches, which hold it. The other benches hold schematic cells only. The first run, on the first
+cut, is summarised at the end.
 
 Results
 -------
 
-Phase margins are the worse of the two held phases. Figures without a limit are printed by the
-bench and judged by no row.
+Phase margins are the worse of the two held phases. Figures without a limit are printed by the bench
+and judged by no row.
 
 .. list-table::
    :header-rows: 1
@@ -79,84 +79,84 @@ bench and judged by no row.
      - Verdict
    * - ota1.dc_gain_db
      - at least 55
-     - 56.45
-     - 53.75
-     - 52.92
-     - 58.25
-     - 56.65
-     - 54.39
-     - missed at three crossings
-   * - ota1.pm_deg
-     - at least 60
-     - 65.44
-     - 63.07
-     - 64.98
-     - 64.85
-     - 64.03
-     - 64.27
-     - met
-   * - ota1.cm_pm_deg
-     - at least 45
-     - 103.8
-     - 118.3
-     - 109.7
-     - 108.2
-     - 112.0
-     - 105.8
+     - 62.91
+     - 58.08
+     - 59.26
+     - 63.62
+     - 62.12
+     - 61.54
      - met
    * - ota1.swing_mv
      - at least 400
-     - 598.6
-     - 348.8
-     - 398.6
-     - 648.8
-     - 573.6
-     - 448.6
-     - missed at two crossings
+     - 551.6
+     - 299.3
+     - 352.9
+     - 637.3
+     - 525.3
+     - 448.7
+     - missed
+   * - ota1.pm_deg, worse phase
+     - at least 60
+     - 76.08
+     - 75.03
+     - 76.73
+     - 75.29
+     - 74.24
+     - 76.42
+     - met
+   * - ota1.cm_pm_deg, worse phase
+     - at least 45
+     - 96.58
+     - 101.8
+     - 95.35
+     - 96.55
+     - 99.71
+     - 96.26
+     - met
    * - ota1.anchor_mv
      - at most 5
-     - 0.015
-     - 0.026
-     - 0.017
-     - 0.024
-     - 0.016
-     - 0.029
-     - met
-   * - ota2.pm_deg
-     - at least 60
-     - 77.69
-     - 75.07
-     - 76.30
-     - 76.14
-     - 76.84
-     - 75.61
-     - met
-   * - ota2.cm_pm_deg
-     - at least 45
-     - 94.06
-     - 96.83
-     - 94.91
-     - 95.71
-     - 95.16
-     - 95.07
+     - 0.206
+     - 0.333
+     - 0.041
+     - 0.396
+     - 0.142
+     - 0.261
      - met
    * - ota2.swing_mv
      - at least 400
-     - 594.3
-     - 320.8
-     - 394.4
-     - 694.1
-     - 569.6
-     - 444.2
-     - missed at two crossings
+     - 694.3
+     - 476.9
+     - 510.4
+     - 761.3
+     - 671.7
+     - 576.6
+     - met
+   * - ota2.pm_deg, worse phase
+     - at least 60
+     - 82.33
+     - 80.44
+     - 81.12
+     - 81.47
+     - 82.06
+     - 80.5
+     - met
+   * - ota2.cm_pm_deg, worse phase
+     - at least 45
+     - 91.83
+     - 99.83
+     - 96.24
+     - 97.28
+     - 94.63
+     - 96.78
+     - met
    * - ota2.anchor_mv
      - at most 5
-     - 0.017
-     - 0.049
-     - 0.024
-     - 0.023
-     - 0.017
-     - 0.047
+     - 0.176
+     - 0.126
+     - 0.14
+     - 0.256
+     - 0.12
+     - 0.201
      - met
    * - bias.startup_us
      - at most 10
@@ -169,51 +169,42 @@ bench and judged by no row.
      - met
    * - bias.vcmi_mv
      - 150 to 400
-     - 185.1
-     - 294.7
-     - 273.3
-     - 211.5
-     - 193.4
-     - 298.1 to 298.3
+     - 184.8
+     - 293.3
+     - 272.6
+     - 210.2
+     - 193.5
+     - 296.2
      - met
-   * - bias.live_pct
-     -
-     - 31.3
-     - 31.5
-     - 1.5
-     - 0.9
-     - 13.2
-     - 11.0
-     - both cells live
    * - comp.offset_mv, no mismatch
-     -
-     - -1.02
-     - -1.17
-     - -0.86
-     - -1.95
-     - -1.17
-     - -1.33
-     - decides
+     - 
+     - -1.016
+     - -1.172
+     - -0.8594
+     - -1.953
+     - -1.172
+     - -1.328
+     - works
    * - phasegen.gap_ns
-     -
-     - 1.75
-     - 1.89
-     - 2.29
-     - 1.26
-     - 1.75
+     - 
+     - 1.746
+     - 1.886
+     - 2.291
+     - 1.265
+     - 1.754
      - 1.67
      - works
    * - phasegen.edge_ns
-     -
-     - 0.377
-     - 0.259
-     - 0.417
+     - 
+     - 0.3769
+     - 0.2586
+     - 0.4171
      - 0.194
-     - 0.320
-     - 0.266
+     - 0.3198
+     - 0.2659
      - works
    * - phasegen.p1_ns
-     -
+     - 
      - 47.11
      - 47.09
      - 46.33
@@ -222,70 +213,76 @@ bench and judged by no row.
      - 47.39
      - works
    * - bootsw.vgs_min_mv
-     -
+     - 
      - 1039
-     - 992
+     - 991.7
      - 1038
      - 1124
      - 1026
      - 1118
      - works
    * - bootsw.tau_ns
-     -
-     - 0.138
-     - 0.104
-     - 0.144
-     - 0.088
-     - 0.111
-     - 0.116
+     - 
+     - 0.1379
+     - 0.1043
+     - 0.1437
+     - 0.08772
+     - 0.1112
+     - 0.1162
      - works
-   * - bootsw.droop_mv (over 2 us)
-     -
-     - 0.47
-     - 25.4
+   * - bootsw.droop_mv
+     - 
+     - 0.471
+     - 25.38
      - 0.96
-     - 3.64
-     - 0.56
-     - 24.4
+     - 3.636
+     - 0.562
+     - 24.37
      - works
    * - sample.residue_pct
      - at most 0.01
-     - 0.0049
-     - 0.0051
-     - 0.0017
-     - 0.0050
-     - 0.0047
-     - 0.0033
+     - 0.003483
+     - 0.002785
+     - 0.00272
+     - 0.002088
+     - 0.001996
+     - 0.004699
      - met
 
-Every run took 4 to 50 s, and the whole ``make crossings`` took 10 min 13 s with two runs at a time on
-a shared machine. By bench, one run took: ota1 36 to 44 s, ota2 29 to 44 s, bias 4 to 7 s, comp 23 to
-28 s, phasegen 13 to 15 s, bootsw 31 to 34 s and sample 42 to 50 s.
+The whole run took 61 min with two runs at a time, beside other simulations on the same machine. One
+ota1 or ota2 run took 3.5 to 5 min (up to 28 min while the CI run shared the machine), the others 12 s
+to 1.5 min.
 
 Misses
 ------
 
-Every miss is at 85 C. No circuit was changed for these runs, and the misses stay open in
-signoff/pending under ``crossings``.
-
-- OTA1's DC gain falls to 52.92 dB at ss_1v14_85c, 53.75 dB at ff_1v14_85c and 54.39 dB at
-  ff_1v26_85c_wcs, against 54.66 dB at the fast sign-off corner. The slow process at 85 C is the worst
-  case, which none of the sign-off corners reaches.
-- OTA1's linear swing falls to 348.8 mV at ff_1v14_85c and 398.6 mV at ss_1v14_85c. The fast sign-off
-  corner gives 398.8 mV, and the lower supply takes another 50 mV.
-- OTA2 meets its swing at all three sign-off corners (419.5 mV at the fast one), but gives 320.8 mV at
-  ff_1v14_85c and 394.4 mV at ss_1v14_85c. OTA2 is not being redesigned, so this is a new open case.
+- OTA1's linear swing falls to 299.3 mV at ff_1v14_85c and 352.9 mV at ss_1v14_85c, against 405.3 mV at
+  the fast sign-off corner. Its gain holds (58.08 dB at worst). At 85 C the bias current and so every
+  saturation voltage is largest, and 1.14 V leaves the least headroom. This stays open in
+  signoff/pending under ``crossings``.
+- OTA2 missed its swing at both 85 C crossings in the first run (320.8 and 394.4 mV) and was mended
+  (doc/design_notes.rst). It now gives 476.9 and 510.4 mV there, and the project rows
+  ``ota2_swing_fast_low`` (ff_1v26_85c at 1.14 V) and ``ota2_swing_slow_hot`` (ss_1v14_m40c at 85 C)
+  keep both cases in CI.
 
 The phase margins, start-up, comparator, phase generator, bootstrap and sampling network work at every
 crossing.
 
+First run
+---------
+
+The first run, on the schematics of the first cut, missed OTA1's gain at 52.92 dB (ss_1v14_85c), 53.75 dB
+(ff_1v14_85c) and 54.39 dB (ff_1v26_85c_wcs), OTA1's swing at 348.8 mV (ff_1v14_85c) and 398.6 mV
+(ss_1v14_85c), and OTA2's swing at 320.8 mV (ff_1v14_85c) and 394.4 mV (ss_1v14_85c). Its OTA figures
+came from the ideal-capacitor fixture that the network benches have since replaced.
+
 Notes on the benches
 --------------------
 
-- At ss_1v14_85c and ff_1v14_85c the sample bench reads a plate's phase-2 level up to 118 mV away
-  from its reference (steps of -618.4, -365.7 and +551.4 mV in place of -500, -250 and +500 mV at
-  ss_1v14_85c). The residue is divided by that step, so a larger step reads smaller. Scaled to the
-  nominal steps, the residues at both crossings stay at or below 0.0051%, inside the row.
+- In the first run, at ss_1v14_85c and ff_1v14_85c the sample bench read a plate's phase-2 level up to
+  118 mV away from its reference (steps of -618.4, -365.7 and +551.4 mV in place of -500, -250 and
+  +500 mV at ss_1v14_85c). The residue is divided by that step, so a larger step reads smaller. Scaled
+  to the nominal steps, the residues at both crossings stayed at or below 0.0051%, inside the row.
 - The bootstrap's gate droops by about 25 mV over 2 us at 85 C on the fast process, which is leakage. A
   phase lasts 50 ns.
 - The comparator's taps are still 0.5 to 3.2 mV from their value at the end of the bench's window,

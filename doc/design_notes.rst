@@ -180,40 +180,42 @@ boosted. The cell takes only vbp from the bias cell (vbpc, vbnc and vbn stay in 
   About two thirds of OTA1's in-band figure came from above 300 MHz.
 - Every finger is at most 10 um wide: 38 MOS devices and 157 fingers, against 928 fingers in the first cut.
 
-The attempts were measured on the old ideal-capacitor fixture, the final circuit on the present benches
-(``signoff sim signoff/datsam.toml BENCH --corner CORNER``, schematic, on the merged tree of this work):
+The attempts were measured on the old ideal-capacitor fixture. The final circuit is given on the present
+benches (``signoff sim signoff/datsam.toml BENCH --corner CORNER``), which simulate the extracted core;
+on the schematic the same benches gave 61.78, 62.82 and 60.38 dB, 493.2, 542.6 and 416.6 mV, and
+10.78, 14.92 and 7.65 ns of settling.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, extracted core
      - tt_1v20_27c
      - ss_1v14_m40c
      - ff_1v26_85c
    * - ota1.dc_gain_db
-     - 61.78
-     - 62.82
-     - 60.38
+     - 61.85
+     - 62.91
+     - 60.42
    * - ota1.swing_mv
-     - 493.2
-     - 542.6
-     - 416.6
+     - 497.9
+     - 551.6
+     - 405.3
    * - ota1.pm_deg, worse phase
-     - 75.6
+     - 76.2
      - 76.1
-     - 73.6
+     - 74.6
    * - ota1.cm_pm_deg, worse phase
-     - 97.4
-     - 96.3
-     - 103.0
-   * - noise.inband_uvrms (OTA1's share)
-     - 46.73 (38.24)
-     - 40.05 (32.96)
-     - 52.53 (42.66)
+     - 95.7
+     - 96.6
+     - 100.6
+   * - noise.inband_uvrms
+     - 42.98
+     - 36.87
+     - 48.17
    * - int1_settle.settle_ns
-     - @SETTLE_TT@
-     - @SETTLE_SS@
-     - @SETTLE_FF@
+     - 24.04
+     - 24.48
+     - 23.90
 
 The tail carries 248 uA at tt and 169 uA at ss. OTA1 takes 0.75 mW at tt against 0.47 mW before.
 
@@ -302,9 +304,10 @@ pulled vcmi through Cf1 and the reset switches. In ``make loop8`` at tt_1v20_27c
    * - Input common-mode error 101 mV at the first cycle after reset (``make loop8``, tt_1v20_27c).
      - vcmi was 4 uA into 54 kohm with 1 pF, and the reset ties 8 pF of Cf1 to it while the outputs fall
        0.55 V.
-     - vcmi from 20 uA into 10.8 kohm: 24 mV with the first-cut OTA1. With the redesigned OTA1 the error
-       at the first counted cycle of mod_dc (16 reset and 16 settle-in cycles) is 1.58, 1.51 and 2.19 mV
-       at tt, ss and ff (mod_dc with 1 counted cycle, ``DATSAM_MOD_DC_CYCLES="16 1"``).
+     - vcmi from 20 uA into 10.8 kohm: 24 mV with the first-cut OTA1. With the redesigned OTAs and the
+       extracted core the error at the first counted cycle of mod_dc (16 reset and 16 settle-in cycles)
+       is 2.12, 2.35 and 2.48 mV at tt, ss and ff (mod_dc with one counted cycle,
+       ``DATSAM_MOD_DC_CYCLES="16 1"``).
 
 OTA2 at the 85 C crossings
 --------------------------
@@ -360,7 +363,8 @@ contacts below each finger; sources and drains rise to metal3 tracks above each 
 below it, and each net's tracks meet on metal4 spines. The unit array (22 x 6 plates: a dummy ring around
 16 Cf1 columns, with the 16 DAC units in the middle four columns) sits above the rows; its p and n halves
 mirror about the horizontal axis. OTA pairs are split ABBA, with a dummy finger at each end of the input
-pair. The core is 323 x 342 um.
+pair. The output compensation pair (C5, C6) sits in the capacitor stack beside the array. The core
+covers 118,510 um^2, and its extraction holds 235 MOS fingers, 140 cmim and one rppd.
 
 .. list-table::
    :header-rows: 1
@@ -391,31 +395,33 @@ pair. The core is 323 x 342 um.
      - p1 and p2 ran beside OTA bias and booster nodes (2.6 fF p1 to a booster gate), and the input risers
        beside the unit bottom plates (3.8 fF per unit).
      - CMFB switches moved to the switch rows, input tracks shielded by vss, summing-path tracks ordered
-       topp, sp, vcmi, sn, topn, top-plate spines in the column gaps: @CORE_SETTLE@.
+       topp, sp, vcmi, sn, topn, top-plate spines in the column gaps: 24.04, 24.48 and 23.90 ns
+       (``signoff run signoff/frontend.toml``).
 
 Top-plate coupling still differs from unit to unit, 1.6 to 4.4 fF on a 125 fF unit, which another
 routing pass should even out.
 
-Limits still missed
--------------------
+Limits and targets still missed
+-------------------------------
+
+Every row of the three sign-off corners is met on the extracted core. The first cut's misses (ota1_gain
+54.66 dB, ota1_swing 398.8 mV and noise 62.8 uV at ff_1v26_85c) were closed by the redesign above.
+What remains:
 
 .. list-table::
    :header-rows: 1
    :widths: 20 25 55
 
-   * - Row
+   * - Item
      - Best figure
      - Attempts so far
-   * - ota1_gain
-     - 54.66 dB at ff_1v26_85c
-     - First cut: a 34 um^2 input pair gave 54.93 dB; a longer NMOS cascode (L = 1.2 um) gave 55.3 dB
-       but cost phase margin (57 degrees) and swing (399 mV); moving the sink drain by 10 mV either way
-       gave nothing. Gain boosting of the NMOS cascode is the next attempt.
-   * - ota1_swing
-     - 398.8 mV at ff_1v26_85c
-     - Wider PMOS cascodes and sinks raised it from 299 to 424 mV on the old operating point; on the
-       corrected one it reads 399 mV. The swing staircase's steps of 25 mV set its resolution.
-   * - noise
-     - 62.8 uVrms at ff_1v26_85c
-     - None yet. OTA1's sinks and top sources make 37% of its noise against 21% for the input pair,
-       so their gm relative to the pair is the lever.
+   * - OTA1 swing target of 500 mV (the row asks 400 mV)
+     - 405.3 mV at ff_1v26_85c, 497.9 mV at tt_1v20_27c (extracted)
+     - Attempts 2 and 5 to 10 of the redesign: 399 to 424 mV at ff on the old fixture. At ff the bias
+       current is 1.4 times typical, so every saturation voltage grows and the output can only move
+       between about 0.41 and 0.84 V. A bias current that varies less over the corners is the next lever.
+   * - OTA1 at the 85 C crossings at 1.14 V
+     - swing 299.3 mV at ff_1v14_85c and 352.9 mV at ss_1v14_85c (``make crossings``, extracted core)
+     - The redesign reached 424 mV at ff_1v26_85c on the old fixture and 405.3 mV on the network
+       bench, with every margin set for 1.26 V. No attempt was aimed at the crossings yet. Listed as
+       ``crossings`` in signoff/pending (doc/crossings.rst).
