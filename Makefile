@@ -47,7 +47,7 @@ clean:
 
 # Everything CI runs: build, measurement tests, every configuration, the pending list.
 check: test
-	@mkdir -p build/check
+	@rm -rf build/check && mkdir -p build/check
 	@# The configurations run side by side, since the whole-modulator jobs set the wall time.
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -65,7 +65,7 @@ check: test
 	exit $$failed
 
 # Each block's shortest bench once at every crossing of the supply, temperature and
-# process ranges, two runs at a time. Outside CI: about ten minutes.
+# process ranges, two runs at a time, outside CI (doc/crossings.rst).
 .PHONY: crossings
 crossings: all
 	tclsh scripts/crossings.tcl
