@@ -2,10 +2,11 @@ Run time of the whole loop
 ==========================
 
 The whole modulator on transistors is the longest simulation of the project. It holds about 790 devices
-(table below), most of them PSP transistors through OSDI, and every one is evaluated at every Newton
-iteration. The plan budgeted 5 s a cycle and 15 min a level job. The loop now takes about 8 s a cycle
-alone and 12 to 16 s with the rest of CI, so the budget is not met; mod_dc fits CI with a time-out of
-120 min.
+in the first cut (table below) and about 900 with the extracted core, most of them PSP transistors
+through OSDI, and every one is evaluated at every Newton iteration. The plan budgeted 5 s a cycle and
+15 min a level job. The loop took about 8 s a cycle alone and 12 to 16 s with the rest of CI in the first
+cut, and 16 to 17 s with the extracted core on a busy machine, so the budget is not met; mod_dc fits CI
+with a time-out of 120 min.
 
 Device count
 ------------
@@ -177,6 +178,13 @@ time; the rest of the rise comes from the busier machine. The timepoints a cycle
 
 CI runs
 -------
+
+The CI run of commit 46e5886, the first with the extracted core in every bench that holds it, took
+4463 s (74 min) on eight cores, while ``make crossings`` and two single-bench runs shared the machine
+for its first 40 min. Its longest part was mod_dc: nine level jobs at once beside the comparators'
+mismatch runs, each level job 68 to 74 min (about 535 timepoints a cycle) with about 40 min of CPU.
+signoff/frontend.toml ran beside signoff/datsam.toml (make check starts the configurations together)
+and took 29 min.
 
 In the CI runs of commits 91ac4a4 and 8dae874 (``.ci/run`` in a fresh clone, nine level jobs at once with
 the block benches on eight cores) every level job ran its 165 cycles without a stall, and the whole runs

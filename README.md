@@ -27,43 +27,56 @@ Cf2 = 200 fF.
 ## Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME in a fresh clone, 2026-12-21, commit
-8dae874, 58 min on eight cores), all on the schematic, since the core is not drawn yet. Phase margins are
-the worse of the two held phases.
+46e5886, 74 min on eight cores, with a crossings run sharing the machine for its first 40 min). It ended
+SIGNOFF OPEN for signoff/datsam.toml, with every failed row on the pending list, and SIGNOFF PASS for
+signoff/frontend.toml. Every bench that holds the drawn core (ota1, ota2, noise, int1_settle, mod_dc)
+simulated its extraction; signoff's row lines say "on the schematic" for kind models, and its notes list
+the cells that stayed schematic. Phase margins are the worse of the two held phases.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Status | Source |
 |---|---|---|---|---|---|---|
-| ota1.dc_gain_db | at least 55 | 55.54 | 56.45 | 54.66 | missed at ff | schematic |
-| ota1.pm_deg | at least 60 | 65.2 | 65.4 | 62.6 | met | schematic |
-| ota1.cm_pm_deg | at least 45 | 108.4 | 103.8 | 114.9 | met | schematic |
-| ota1.swing_mv | at least 400 | 548.5 | 598.6 | 398.8 | missed at ff | schematic |
-| ota2.pm_deg | at least 60 | 76.2 | 77.7 | 74.8 | met | schematic |
-| ota2.cm_pm_deg | at least 45 | 95.1 | 94.1 | 96.3 | met | schematic |
-| ota2.swing_mv | at least 400 | 544.1 | 594.3 | 419.5 | met | schematic |
-| int1_settle.settle_ns | at most 40 (30 stretch) | 14.4 | 18.8 | 11.3 | met | schematic |
-| noise.inband_uvrms (estimate from .noise and kT/C on the schematic) | at most 60 | 55.5 | 47.6 | 62.8 | missed at ff | schematic |
-| comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | 5.02 | | | met | schematic |
-| comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | 5.46 | | | met | schematic |
+| ota1.dc_gain_db | at least 55 | 61.85 | 62.91 | 60.42 | met | extracted |
+| ota1.pm_deg | at least 60 | 76.2 | 76.1 | 74.6 | met | extracted |
+| ota1.cm_pm_deg | at least 45 | 95.7 | 96.6 | 100.6 | met | extracted |
+| ota1.swing_mv | at least 400 | 497.9 | 551.6 | 405.3 | met | extracted |
+| ota2.pm_deg | at least 60 | 81.2 | 82.3 | 80.3 | met | schematic OTA2 beside the extracted core |
+| ota2.cm_pm_deg | at least 45 | 96.9 | 91.8 | 99.2 | met | as above |
+| ota2.swing_mv | at least 400 | 637.7 | 694.3 | 532.0 | met | as above |
+| int1_settle.settle_ns | at most 40 (30 stretch) | 24.04 | 24.48 | 23.90 | met | extracted |
+| core_settle (signoff/frontend.toml) | at most 40 (30 stretch) | 24.04 | 24.48 | 23.90 | met | extracted |
+| noise.inband_uvrms (estimate from .noise and kT/C) | at most 60 | 42.98 | 36.87 | 48.17 | met | extracted |
+| comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | 5.02 | 5.43 | | met | schematic |
+| comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | 5.46 | 5.74 | | met | schematic |
 | bias.startup_us, later of the two cells | at most 10 | 0 | 0 | 0 | met | schematic |
-| bias.vcmi_mv (project row) | 150 to 400 | 245.7 | 185.1 | 310.8 | met | schematic |
-| sample.residue_pct (project row) | at most 0.01 | 0.0042 | 0.0049 | 0.0047 | met | schematic |
+| bias.vcmi_mv (project row) | 150 to 400 | 244.9 | 184.8 | 309.4 | met | schematic |
+| sample.residue_pct (project row) | at most 0.01 | 0.0031 | 0.0035 | 0.0026 | met | schematic |
+| unit_match.spread_ratio, mean of 8 samples (project row) | 0.5 to 2 | 0.947 | | | met | schematic |
 | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met | RTL in Icarus |
-| mod_dc.gain_error_pct | at most 2 | 0.061 | (0.170) | (0.046) | met | schematic |
-| mod_dc.code_error_pct | at most 2 | 0.024 | 0.117 | 0.098 | met | schematic |
-| mod_dc.int1_peak_mv | at most 400 | 276.5 | 278.3 | 272.7 | met | schematic |
-| mod_dc.int2_peak_mv | at most 400 | 311.4 | 305.4 | 305.4 | met | schematic |
-| mod_dc.power_mw | at most 2.6 | 0.83 | (0.56) | (1.20) | met | schematic |
+| mod_dc.gain_error_pct | at most 2 | 0.183 | | | met | extracted core in the whole loop |
+| mod_dc.code_error_pct | at most 2 | 0.073 | 0.098 | 0.067 | met | as above |
+| mod_dc.int1_peak_mv | at most 400 | 251.4 | 262.1 | 253.5 | met | as above |
+| mod_dc.int2_peak_mv | at most 400 | 326.4 | 350.1 | 319.6 | met | as above |
+| mod_dc.power_mw | at most 2.6 | 1.198 | | | met | as above |
+| mod_dc.incm_error_mv (project row) | at most 10 | 2.12 | 2.35 | 2.57 | met | as above |
+| frontend DRC, LVS | clean, match | clean, match | | | met | layout |
 
-Figures in brackets are printed by the bench at corners where the row does not judge them.
+The comparator columns give the tt_1v20_27c and ss_1v14_m40c mismatch runs. Two project rows added
+after that run hold OTA2's swing at the 85 C crossings with 1.14 V (476.9 and 510.4 mV in
+`make crossings`).
 
 The whole modulator converts on transistors at every corner: in each of the three level jobs (-0.4, 0
 and +0.4 V differential) it runs 16 reset cycles, 16 settle-in cycles and 128 counted cycles. At
-tt_1v20_27c the mean codes were 0.797, 4.000 and 7.203 against 0.795, 4.000 and 7.205 for a reference
-of 0.4992 V at the pins. A level job takes about an hour in CI and an estimated 25 min alone (165 cycles
-at 8 to 10 s, doc/cpu_budget.rst); none stalled in that run.
+tt_1v20_27c the mean codes were 0.789, 4.000 and 7.211 against 0.795, 4.000 and 7.205 for a reference
+of 0.4992 V at the pins (corrected by x1's change over the window: 0.795, 3.999 and 7.203).
 
-Figures that need long records (SNDR, the test-mode spur) will come from the real-number model, which
-is not built yet. The rows that are not met, and the parts not built, are listed in signoff/pending,
-which CI prints.
+The crossings of supply, temperature and passives (doc/crossings.rst) leave one case open: OTA1's swing
+at 85 C with 1.14 V (299.3 mV fast, 352.9 mV slow). Figures that need long records (SNDR, the test-mode
+spur) will come from the real-number model, which is not built yet. The rows that are not met, and the
+parts not built, are listed in signoff/pending, which CI prints.
+
+The drawn core is shown below (doc/frontend_layout.png, made by `make layout-png`).
+
+![frontend layout](doc/frontend_layout.png)
 
 ## Ports
 
