@@ -401,6 +401,31 @@ covers 118,510 um^2, and its extraction holds 235 MOS fingers, 140 cmim and one 
 Top-plate coupling still differs from unit to unit, 1.6 to 4.4 fF on a 125 fF unit, which another
 routing pass should even out.
 
+Matching bench and planted faults
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - unit_match: every unit read 0.2% low.
+     - With a 20 ps step ceiling, integrating the top-plate current lost charge at the switch edges.
+     - A 5 ps ceiling: without mismatch the bench reads 124.83 fF against the kit's 124.84 fF, with no
+       spread across the eight units.
+   * - A start-up device drawn too weak did not fail bias_startup: M7 at l=10u or l=100u gave 0 us at
+       all three corners, M5 at l=100u 0.275 us and at l=1000u 8.3 us at ss (bias deck run alone).
+     - Any injected current above about a nanoampere starts the beta multiplier, and each of these
+       sizes still drove more than that.
+     - The planted fault draws the live detector M6 62 um wide in place of 0.62 um, a dropped "0.". On
+       the present bias cell it leaves both cells dead at ss_1v14_m40c (1000 us) and starts them in
+       1.04 us at tt_1v20_27c (``signoff sim`` on a patched copy), so bias_startup catches it at ss.
+
+A fault is run alone with ``signoff sim`` on a patched copy or a small configuration holding its bench
+and row; ``signoff run ... --only faults`` first runs every row on a clean copy, mod_dc included.
+
 Limits and targets still missed
 -------------------------------
 
