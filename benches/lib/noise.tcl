@@ -111,7 +111,6 @@ proc noise::walk {subckts cell map wanted foundName depth} {
     foreach words [dict get $subckts $cell lines] {
         set pins {}
         set params [dict create]
-        set model ""
         foreach word $words {
             if {[string first = $word] > 0} {
                 lassign [split $word =] key value
