@@ -1,7 +1,9 @@
 # Whole modulator on transistors at three DC levels, one single-thread ngspice job per level.
 
 set root [pwd]
-source [file join $root benches lib modulator.tcl]
+foreach library {modulator blocks loop_model} {
+    source [file join $root benches lib $library.tcl]
+}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
@@ -166,6 +168,13 @@ foreach level $levels {
     set attempt($level) 0
     launch $level
 }
+
+# The model's block parameters at this corner come from their own decks while the levels run.
+set model_image [file join $env(SIGNOFF_DIR) model.vvp]
+set model_status [catch {
+    exec iverilog -g2012 -Wall -Wno-timescale -o $model_image [file join $root model datsam_model.sv] [file join $root rtl dwa.sv] 2>@1
+    lassign [loopmodel::measure [file join $env(SIGNOFF_DIR) blocks] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] measured sources
+} model_message]
 while {$running > 0} {
     vwait running
 }
@@ -226,6 +235,8 @@ foreach level $levels {
     lappend peaks2 [dsm::peak_difference $table yp yn $release]
     lappend powers $power
     lappend incm_errors [expr {$incm - $vcmi}]
+    set pins($level) [list $vin $vref]
+    set histogram($level) [loopmodel::histogram $codes]
     puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints" \
         $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {1e3 * $vcmi}] [expr {[info exists points] ? $points : "?"}]]
     puts "codes $level: $codes"
@@ -245,3 +256,38 @@ puts [format "int1_peak_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$peaks1]}
 puts [format "int2_peak_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$peaks2]}]]
 puts [format "power_mw = %.4f" [expr {1e3 * [dsm::mean $powers]}]]
 puts [format "incm_error_mv = %.2f" [expr {1e3 * abs([dsm::worst $incm_errors])}]]
+
+# MODEL AT THE SAME LEVELS
+# Same reset and windows, the input and reference as measured at the pins, zero comparator offsets,
+# the netlist's capacitors without draws and no noise.
+if {$model_status} {
+    puts stderr "mod_dc: model parameters: $model_message"
+    exit 1
+}
+puts "model parameters at $env(SIGNOFF_CORNER):"
+foreach line $sources {
+    puts "  $line"
+}
+set measured_levels {}
+set modelled_levels {}
+foreach level $levels mean $means peak1 $peaks1 peak2 $peaks2 {
+    lassign $pins($level) vin vref
+    set run [dict merge $measured [dict create vref $vref offset [lrepeat 8 0.0] noise_sigma 0 noise_seed 1 \
+        input_dc $vin tone_amplitude 0 tone_cycles 0 tmode 0 \
+        reset_cycles $reset_cycles settle_cycles $settle_cycles counted_cycles $counted_cycles]]
+    if {[catch {loopmodel::run $model_image $env(SIGNOFF_DIR) model_$level $run} result]} {
+        puts stderr "mod_dc: $result"
+        exit 1
+    }
+    lassign $result model_codes model_x1 model_y
+    set model_mean [dsm::mean $model_codes]
+    lappend measured_levels [list $mean $peak1 $peak2]
+    lappend modelled_levels [list $model_mean $model_x1 $model_y]
+    puts [format "level %+.1f V: mean code %.5f transistors, %.5f model; int1 peak %.1f and %.1f mV, int2 peak %.1f and %.1f mV" \
+        $level $mean $model_mean [expr {1e3 * $peak1}] [expr {1e3 * $model_x1}] [expr {1e3 * $peak2}] [expr {1e3 * $model_y}]]
+    puts "histogram $level, codes 0 to 8: transistors $histogram($level), model [loopmodel::histogram $model_codes]"
+}
+lassign [loopmodel::agreement $measured_levels $modelled_levels] agree_mean agree_x1 agree_y
+puts [format "model_agree_pct = %.4f" $agree_mean]
+puts [format "int1_peak_agree_pct = %.2f" $agree_x1]
+puts [format "int2_peak_agree_pct = %.2f" $agree_y]

@@ -11,17 +11,17 @@ if {$scratch} {
 file mkdir $work
 set rtl [file join $root rtl dwa.sv]
 
-proc run_bench {work rtl bench figure} {
+proc run_bench {work sources bench figure {arguments {}}} {
     set image [file join $work [file rootname [file tail $bench]].vvp]
     file delete -force $image
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image $bench $rtl 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image $bench {*}$sources 2>@1} message]} {
         puts stderr "logic: compiling [file tail $bench] failed\n$message"
         exit 1
     }
     if {$message ne ""} {
         puts $message
     }
-    if {[catch {exec vvp -n $image 2>@1} output]} {
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
         puts stderr "logic: running [file tail $bench] failed\n$output"
         exit 1
     }
@@ -37,6 +37,12 @@ proc run_bench {work rtl bench figure} {
 
 set failures [run_bench $work $rtl [file join $root tb dwa_tb.sv] failures]
 set unknown [run_bench $work $rtl [file join $root tb reset_tb.sv] unknown_outputs]
+
+# The balance check around the loop model, converting a 0.8 FS tone
+set loop_failures [run_bench $work [list [file join $root model datsam_model.sv] $rtl] [file join $root tb model_tb.sv] failures \
+    [list +params=[file join $root tb model_tb.params] +codes=[file join $work model_tb.codes]]]
+puts "failures in the sequences: $failures, around the model: $loop_failures"
+incr failures $loop_failures
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
 if {$scratch} {

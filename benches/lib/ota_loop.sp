@@ -123,6 +123,12 @@ foreach phase 1 2
   meas ac dm_phase find loop_deg when loop_db=0 cross=last
   let pm_deg = 180 + dm_phase
   print pm_deg
+  wrdata ota_loop_{$phase}.dat loop_db loop_deg
+  * The integrating phase's crossover sets the linear settling of the model's integrators.
+  if $phase = 2
+    let transfer_crossover_hz = dm_cross
+    print transfer_crossover_hz
+  end
 
   * COMMON-MODE LOOP
   * CMFB node forced, then outputs forced.

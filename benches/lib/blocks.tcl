@@ -1,0 +1,168 @@
+namespace eval blocks {}
+
+# BLOCK DECKS FOR A COMMAND BENCH
+# A block deck from benches/ is written out with the corner's header and netlist in front, its $ROOT
+# includes inlined, and the schematic copies of cells that the netlist already holds left out. Where the
+# netlist holds the extracted core, paths into the core instance lose their inner dot, as the
+# extraction flattens it (xcore.xota.cmc is xcore.xota_cmc).
+
+proc blocks::text_of {path} {
+    if {![file exists $path]} {
+        error "blocks: $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Names of the subcircuits that a netlist text defines, and whether its frontend is an extraction.
+proc blocks::defined {text} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+proc blocks::extracted_core {text} {
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+frontend\s} $line]} {
+            set inside 1
+            set found 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*x\S*\s.*\sota1\s*$} $line]} {
+            # The schematic level instantiates the OTA cell, the extraction holds its devices.
+            return 0
+        }
+    }
+    if {!$found} {
+        error "blocks: the netlist holds no frontend"
+    }
+    return 1
+}
+
+proc blocks::inline {path root cells depth} {
+    if {$depth > 8} {
+        error "blocks: includes nest deeper than 8 at $path"
+    }
+    set lines {}
+    foreach line [split [blocks::text_of $path] \n] {
+        if {[regexp {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
+            if {[regexp {^build/xschem/(\w+)\.spice$} $relative -> cell] && [string tolower $cell] in $cells} {
+                continue
+            }
+            lappend lines "* from $relative" {*}[blocks::inline [file join $root $relative] $root $cells [expr {$depth + 1}]]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return $lines
+}
+
+proc blocks::render {deck folder root header netlist} {
+    set netlist_text [blocks::text_of $netlist]
+    set cells [blocks::defined $netlist_text]
+    set body [blocks::inline $deck $root $cells 0]
+    set lines [list [lindex $body 0] ".include \"$header\"" ".include \"$netlist\"" {*}[lrange $body 1 end]]
+    set text [join $lines \n]
+    if {[blocks::extracted_core $netlist_text]} {
+        regsub -all {\m(xcore)\.(\w+)\.} $text {\1.\2_} text
+    }
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle $text
+    close $handle
+    # Post scripts that count capacitors read the netlist beside the run, as in a deck bench.
+    file copy -force $netlist [file join $folder cells.spice]
+    return [file join $folder deck.sp]
+}
+
+# JOBS
+# jobs is a dict from name to {deck post}; every deck runs at once, one single-thread ngspice each, then
+# each post script runs with SIGNOFF_DIR set to the job's folder. Returns a dict from name to the text
+# that the run and its post printed. A failed run or post is an error.
+proc blocks::run {jobs base root header netlist} {
+    variable pending
+    variable replies
+    set pending 0
+    array unset replies
+    dict for {name job} $jobs {
+        lassign $job deck post
+        set folder [file join $base $name]
+        blocks::render $deck $folder $root $header $netlist
+        set handle [open "|sh -c {cd [list $folder] && ngspice -b deck.sp > run.log 2>&1; echo exit \$?}" r]
+        fconfigure $handle -blocking 0
+        set replies($name) ""
+        fileevent $handle readable [list blocks::finished $name $handle]
+        incr pending
+    }
+    while {$pending > 0} {
+        vwait blocks::pending
+    }
+
+    set results [dict create]
+    set failures {}
+    dict for {name job} $jobs {
+        lassign $job deck post
+        set folder [file join $base $name]
+        set log [blocks::text_of [file join $folder run.log]]
+        if {[string trim $replies($name)] ne "exit 0"
+            || [regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*failed to load)} $log line]} {
+            lappend failures "$name: ngspice [string trim $replies($name)] [expr {[info exists line] ? $line : ""}] (see $folder/run.log)"
+            continue
+        }
+        set output $log
+        if {$post ne ""} {
+            set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+            set ::env(SIGNOFF_DIR) $folder
+            set status [catch {exec {*}$post 2>@1} printed]
+            set ::env(SIGNOFF_DIR) $saved
+            if {$status} {
+                lappend failures "$name: $post failed: $printed"
+                continue
+            }
+            append output \n $printed
+        }
+        dict set results $name $output
+    }
+    if {[llength $failures]} {
+        error "blocks: [join $failures "\n"]"
+    }
+    return $results
+}
+
+proc blocks::finished {name handle} {
+    variable pending
+    variable replies
+    append replies($name) [read $handle]
+    if {![eof $handle]} {
+        return
+    }
+    close $handle
+    incr pending -1
+}
+
+# A figure printed as "name = value"; the last one where a deck prints it more than once, or the one
+# picked by which (first, last, min, max).
+proc blocks::figure {text name {which last}} {
+    set values {}
+    foreach {line value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text] {
+        if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf +inf}} {
+            error "blocks: $name = '$value' is not a number"
+        }
+        lappend values $value
+    }
+    if {[llength $values] == 0} {
+        error "blocks: no $name printed"
+    }
+    switch -- $which {
+        first { return [lindex $values 0] }
+        last { return [lindex $values end] }
+        min { return [tcl::mathfunc::min {*}$values] }
+        max { return [tcl::mathfunc::max {*}$values] }
+        default { error "blocks: no way '$which' to pick a figure" }
+    }
+}

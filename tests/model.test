@@ -1,0 +1,162 @@
+package require tcltest
+namespace import tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {blocks loop_model} {
+    source [file join $root benches lib $library.tcl]
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# A two-unit core in the form of an extraction: unit k's plates are xuK_bp and xuK_bn. Units 2 to 7 are
+# the same 100 fF geometry; unit 1's p side is drawn larger.
+set core_lines {
+    {.subckt frontend x1p x1n sp sn vss}
+    {X1 sp x1p cap_cmim w=20u l=20u}
+    {X2 sn x1n cap_cmim w=20u l=20u}
+    {X3 topp xu1_bp cap_cmim w=11u l=10u}
+    {X4 topn xu1_bn cap_cmim w=10u l=10u}
+    {Cw1 topp xu1_bp 2e-15}
+    {Cw2 xu1_bn topp 0.5f}
+    {Cw3 sp x1n 10f}
+    {Cw4 topp vss 30f}
+}
+foreach k {0 2 3 4 5 6 7} {
+    lappend core_lines "X1$k topp xu${k}_bp cap_cmim w=10u l=10u" "X2$k topn xu${k}_bn cap_cmim w=10u l=10u"
+}
+lappend core_lines .ends
+set core_text [join $core_lines \n]
+set cmim [dict create {10000 10000} 100e-15 {11000 10000} 110e-15 {20000 20000} 400e-15]
+
+test flatten-1 {instances expand with Magic's node names} -body {
+    set text ".subckt unit top bot\nXC top bp cap_cmim w=1u l=2u m=2\nC1 bp bot 3f\n.ends\n.subckt frontend topp vss\nxu3 topp vss unit\n.ends"
+    loopmodel::flatten $text frontend
+} -result {{cmim xu3_xc {topp xu3_bp} {w 1u l 2u m 2}} {c xu3_c1 {xu3_bp vss} {c 3f}}}
+
+test flatten-2 {a missing cell fails} -body {
+    loopmodel::flatten ".subckt other a\n.ends" frontend
+} -returnCodes error -result {model: no subcircuit frontend in the netlist}
+
+test geometry-1 {geometries in nm} -body {
+    loopmodel::geometries [loopmodel::flatten $core_text frontend]
+} -result {{10000 10000} {11000 10000} {20000 20000}}
+
+test caps-1 {couplings add on their own side and subtract across} -body {
+    set caps [loopmodel::stage_caps [loopmodel::flatten $core_text frontend] $cmim {x1p x1n}]
+    list [format %.4g [lindex [dict get $caps unit_p] 1]] [format %.4g [lindex [dict get $caps unit_n] 1]] \
+        [format %.4g [lindex [dict get $caps unit_p] 0]] [format %.4g [dict get $caps feedback_p]] \
+        [format %.4g [dict get $caps feedback_n]]
+} -result {1.115e-13 1e-13 1e-13 3.9e-13 4e-13}
+
+test caps-2 {weights over the mean feedback capacitor} -body {
+    lassign [loopmodel::weights [loopmodel::stage_caps [loopmodel::flatten $core_text frontend] $cmim {x1p x1n}]] units other
+    list [format %.5f [lindex $units 1]] [format %.5f [lindex $units 0]] $other
+} -result {0.26772 0.25316 0.0}
+
+test caps-3 {a unit missing on one side fails} -body {
+    regsub {X4 topn xu1_bn[^\n]*\n} $core_text "" text
+    loopmodel::stage_caps [loopmodel::flatten $text frontend] $cmim {x1p x1n}
+} -returnCodes error -match glob -result {model: the n side holds unit capacitors 1 0 1 1 1 1 1 1 times*}
+
+test caps-4 {a geometry without a measured capacitance fails} -body {
+    loopmodel::stage_caps [loopmodel::flatten $core_text frontend] [dict remove $cmim {11000 10000}] {x1p x1n}
+} -returnCodes error -result {model: no capacitance for a cap_cmim of 11000 10000 nm}
+
+test thresholds-1 {tap differences in comparator order} -body {
+    set taps [dict create]
+    foreach tap {9 11 13 15 17 19 21 23} {
+        dict set taps $tap [expr {0.35 + $tap / 64.0}]
+    }
+    lmap t [loopmodel::thresholds $taps] {format %.5f $t}
+} -result {-0.21875 -0.15625 -0.09375 -0.03125 0.03125 0.09375 0.15625 0.21875}
+
+test thresholds-2 {a missing tap fails} -body {
+    loopmodel::thresholds [dict create 9 0.5 11 0.5]
+} -returnCodes error -result {model: no ladder tap t23}
+
+test draw-1 {the same seed gives the same draw, another seed another} -body {
+    list [expr {[loopmodel::draw 1 8 0.01] eq [loopmodel::draw 1 8 0.01]}] \
+        [expr {[loopmodel::draw 1 8 0.01] eq [loopmodel::draw 2 8 0.01]}]
+} -result {1 0}
+
+test draw-2 {a large draw has the sigma asked for} -body {
+    set values [loopmodel::draw 7 4000 0.01]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    expr {abs(sqrt($sum / 4000) - 0.01) < 0.0005}
+} -result 1
+
+test tau-1 {settling to 0.2% takes 6.2 time constants} -body {
+    format %.3f [expr {1e9 * [loopmodel::tau_from_settling 24.86e-9 0.002]}]
+} -result 4.000
+
+test tau-2 {crossover at 100 MHz} -body {
+    format %.4f [expr {1e9 * [loopmodel::tau_from_crossover 100e6]}]
+} -result 1.5915
+
+test histogram-1 {counts of each code} -body {
+    loopmodel::histogram {0 8 8 4 4 4 3}
+} -result {1 0 0 1 3 0 0 0 2}
+
+test histogram-2 {a code outside 0 to 8 fails} -body {
+    loopmodel::histogram {4 9}
+} -returnCodes error -result {model: code '9' outside 0 to 8}
+
+test params-1 {arrays need eight values} -body {
+    loopmodel::write_params [makeFile {} short.params] [dict create unit1 {1 2 3}]
+} -returnCodes error -result {model: unit1 holds 3 values, not 8}
+
+test agree-1 {worst mean and peak differences, the worst level last} -body {
+    lmap value [loopmodel::agreement {{0.8 0.25 0.33} {4.0 0.02 0.03} {7.2 0.25 0.32}} \
+        {{0.8 0.25 0.33} {4.0 0.02 0.03} {7.24 0.20 0.30}}] {format %.3f $value}
+} -result {0.500 20.000 6.061}
+
+test agree-2 {the same levels with the worst one first} -body {
+    lmap value [loopmodel::agreement {{7.2 0.25 0.32} {4.0 0.02 0.03} {0.8 0.25 0.33}} \
+        {{7.24 0.20 0.30} {4.0 0.02 0.03} {0.8 0.25 0.33}}] {format %.3f $value}
+} -result {0.500 20.000 6.061}
+
+test agree-3 {unequal level counts fail} -body {
+    loopmodel::agreement {{7.2 0.25 0.32}} {}
+} -returnCodes error -result {model: 1 transistor levels against 0 model levels}
+
+test figure-1 {the last of repeated figures, or the smallest} -body {
+    list [blocks::figure "pm_deg = 76.1\nx\npm_deg = 85.7\n" pm_deg] [blocks::figure "pm_deg = 76.1\npm_deg = 85.7\n" pm_deg min]
+} -result {85.7 76.1}
+
+test figure-2 {a missing or garbled figure fails} -body {
+    list [catch {blocks::figure "gain = 3\n" pm_deg} a] $a [catch {blocks::figure "pm_deg = nan\n" pm_deg} b] $b
+} -result {1 {blocks: no pm_deg printed} 1 {blocks: pm_deg = 'nan' is not a number}}
+
+test render-1 {header and netlist first, listed cells dropped, $ROOT inlined, core paths flattened} -body {
+    set folder [makeDirectory render]
+    file mkdir [file join $folder lib]
+    write_file [file join $folder lib net.sp] "vc1 c1 xcore.xota.cmc 0\n"
+    set deck [write_file [file join $folder deck.sp] \
+        "Title\n.include \$ROOT/build/xschem/bias.spice\n.include \$ROOT/lib/net.sp\n.end\n"]
+    set netlist [write_file [file join $folder cells.spice] ".subckt bias a\n.ends\n.subckt frontend a b\nX1 a b cap_cmim w=1u l=1u\n.ends\n"]
+    set path [blocks::render $deck [file join $folder out] $folder /h.spice $netlist]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    string map [list $folder F] $text
+} -result "Title\n.include \"/h.spice\"\n.include \"F/cells.spice\"\n* from lib/net.sp\nvc1 c1 xcore.xota_cmc 0\n\n.end\n\n"
+
+test render-2 {a missing include fails} -body {
+    set folder [makeDirectory render2]
+    set deck [write_file [file join $folder deck.sp] "Title\n.include \$ROOT/lib/none.sp\n"]
+    set netlist [write_file [file join $folder cells.spice] ".subckt frontend a\nxota a ota1\n.ends\n"]
+    blocks::render $deck [file join $folder out] $folder /h.spice $netlist
+} -returnCodes error -match glob -result {blocks: */lib/none.sp is missing}
+
+test render-3 {a netlist without the core fails} -body {
+    blocks::extracted_core ".subckt bias a\n.ends\n"
+} -returnCodes error -result {blocks: the netlist holds no frontend}
+
+cleanupTests
