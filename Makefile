@@ -1,7 +1,7 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl layout layout-png test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout layout-png flow test signoff typical loop8 bench pending clean check
 
 all: netlists rtl layout
 
@@ -20,6 +20,10 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/frontend_png.py build/layout/frontend.gds doc/frontend_layout.png
+
+# DWA logic through the OpenROAD flow: worst slack at its slow and fast corners, routing violations.
+flow:
+	tclsh flow/flow.tcl
 
 test: all
 	tclsh tests/all.tcl

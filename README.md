@@ -99,7 +99,7 @@ in Icarus.
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, KLayout's Python module (PYTHON_EXE), Icarus Verilog, Verilator
-with g++, the IHP SG13G2 kit under PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off command installed on the chip machine. signoff runs the benches at
+with g++, the IHP SG13G2 kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, Tcl with tcllib, and `signoff`, the sign-off command installed on the chip machine. signoff runs the benches at
 the corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -114,7 +114,8 @@ On a fresh machine, from the project's root:
 at one corner. `make loop8` runs the whole loop for eight cycles to measure its run time. `make layout`
 draws the core into build/layout, `make layout-png` redraws doc/frontend_layout.png, and `make crossings`
 runs each block's shortest bench at the crossings of supply, temperature and passives (outside CI,
-doc/crossings.rst).
+doc/crossings.rst). `make flow` takes the DWA logic through the OpenROAD flow into build/flow and prints
+its worst slack and routing violations.
 
 ## Layout of the tree
 
@@ -124,6 +125,7 @@ doc/crossings.rst).
 | spice/ | hand-written levels: frontend (the drawn core), int1, int2, quantizer, dwa_logic, datsam |
 | layout/ | Magic script of the core, and the scripts that finish its GDS and draw its PNG |
 | rtl/ | DWA logic |
+| flow/ | OpenROAD flow set-up for the DWA logic: config, SDC, the flow script and its report parser |
 | benches/ | ngspice decks, the whole-modulator command and their Tcl measurements (benches/lib) |
 | tb/ | logic benches |
 | tests/ | tcltest files for the measurements, cases and fault patches |
