@@ -426,6 +426,76 @@ Matching bench and planted faults
 A fault is run alone with ``signoff sim`` on a patched copy or a small configuration holding its bench
 and row; ``signoff run ... --only faults`` first runs every row on a clean copy, mod_dc included.
 
+Logic flow
+----------
+
+``make flow`` and the flow bench run flow/flow.tcl, which takes rtl/dwa.sv through the stock
+OpenROAD flow on the ihp-sg13g2 platform (synthesis, floorplan, placement, clock tree, global and detailed
+routing, fill, final report) into build/flow, or into the bench's own folder under signoff. The flow loads
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, so its repairs see both corners. A
+last OpenROAD step on the routed design times each corner alone with the flow's extracted parasitics,
+and the script prints the worst setup and hold slack of the two and the detailed router's violations.
+The SDC derates every cell and net by 5%, early and late, and adds 0.2 ns of setup and 0.05 ns of hold
+uncertainty. Inputs are driven by sg13g2_buf_4, sel carries 20 fF (a DAC driver and its wire) and code 10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Constraint (phase 2 high from 52 to 98 ns of the 100 ns cycle, registers on its falling edge)
+   * - therm
+     - Valid 10 ns after phase 2 falls. The earliest change is 1 ns after it, the generator's gap at
+       the fast corner, since the comparators fire on phase 1.
+   * - sel
+     - Settled 4 ns before phase 2 rises, 50 ns after it falls. Held until phase 2 falls, when the top
+       plates let go.
+   * - code
+     - Taken by logic on the next falling edge, with 5 ns left for its wiring and setup.
+   * - rst_n, tmode
+     - Asynchronous and static: a 10 ns bound and no hold check.
+
+``make flow`` on commit e5f3367 took 2 min 46 s with two cores (56 s of it detailed routing), and
+``signoff sim signoff/datsam.toml flow`` gave the same figures in 2 min 56 s. Synthesis gave 183 cells,
+repair and the clock tree 212, on a 6,985 um^2 core at 33% utilisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Where
+   * - Worst setup slack
+     - 4.567 ns
+     - The 10 ns bound from tmode to sel at the slow corner. Clocked paths have 36.12 ns (therm to sel).
+   * - Worst hold slack
+     - 0.157 ns
+     - The pointer's own feedback at the fast corner, above the flow's 0.1 ns repair margin with no
+       hold buffer
+   * - Violations after detailed routing
+     - 0
+     - 46 after the first pass
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first final report put phase 2's falling edge at 50 ns.
+     - The global-route step writes a reference SDC and then makes the clock again from its period
+       alone, so every later stage lost the waveform.
+     - The SDC is sourced again after global routing (POST_GLOBAL_ROUTE_TCL).
+   * - The first flow script found no hold slack in the final report.
+     - The stock final report gives only the worst setup slack, taken over both corners at once.
+     - The corner step above. Its worst slacks must agree with the final metrics to 0.6 ps, or the
+       script fails.
+
+The stock flow places fill after detailed routing, where the router never checks it. Our fill (no decap
+cells) goes in just before detailed routing instead.
+
 Limits and targets still missed
 -------------------------------
 
