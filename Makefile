@@ -1,7 +1,7 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl layout layout-png flow test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout layout-png plots flow test signoff typical loop8 bench pending clean check
 
 all: netlists rtl layout
 
@@ -17,6 +17,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/frontend.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/frontend.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/frontend.gds
+
+# Datasheet plots from the model bench of the last signoff run at the typical corner
+PLOT_RUN ?= build/signoff/datsam/spec/model/tt_1v20_27c
+plots:
+	tclsh scripts/datasheet_plots.tcl $(PLOT_RUN) doc
 
 layout-png: layout
 	$(PYTHON_EXE) layout/frontend_png.py build/layout/frontend.gds doc/frontend_layout.png

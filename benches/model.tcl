@@ -22,6 +22,12 @@ set settle 512
 set reset 16
 set band [expr {$counted / (2 * $osr)}]
 lassign [spectrum::coherent_bin $counted $fs 30e3] tone_bin tone_hz
+# The tester's screen: 0.8 FS near 10 kHz, so that the harmonics of a unit error up to the 15th fall in
+# band while the quantizer's own harmonics sit deep under the noise shaping, and 2^16 cycles, so that
+# a spur stands clear of the shaped noise in its bin.
+set screen_counted 65536
+set screen_band [expr {$screen_counted / (2 * $osr)}]
+lassign [spectrum::coherent_bin $screen_counted $fs 10e3] screen_bin screen_hz
 set seed 1
 
 set status [catch {
@@ -69,16 +75,17 @@ set status [catch {
     close $table
 
     # SPUR RISE
-    # A tester's tone: 0.8 of full scale, so every unit toggles. Unit k 1% off, largest in-band spur with
-    # the test mode against that with DWA.
+    # At 0.8 of full scale every unit toggles. Unit k 1% off, largest in-band spur with the test mode
+    # against that with DWA.
     set rises {}
     foreach k {0 1 2 3 4 5 6 7} {
         set units [dict get $base unit1]
         lset units $k [expr {1.01 * [lindex $units $k]}]
         foreach mode {0 1} {
-            set run [dict merge $base [dict create unit1 $units tmode $mode tone_amplitude [expr {0.8 * $full}]]]
+            set run [dict merge $base [dict create unit1 $units tmode $mode tone_amplitude [expr {0.8 * $full}] \
+                counted_cycles $screen_counted tone_cycles $screen_bin]]
             lassign [loopmodel::run $image $folder spur_${k}_$mode $run] codes
-            lassign [spectrum::largest_spur [spectrum::power $codes] $tone_bin $band] power bin
+            lassign [spectrum::largest_spur [spectrum::power $codes] $screen_bin $screen_band] power bin
             set spur($mode) [spectrum::dbfs $power 4.0]
             set at($mode) $bin
         }
@@ -98,6 +105,7 @@ if {$status} {
     exit 1
 }
 puts "test_mode.codes and dwa_mode.codes hold unit $plotted's case"
-puts [format "tone %.1f Hz, bin %d of %d, band to bin %d" $tone_hz $tone_bin $counted $band]
+puts [format "SNDR tone %.1f Hz, bin %d of %d, band to bin %d" $tone_hz $tone_bin $counted $band]
+puts [format "screen tone %.1f Hz, bin %d of %d, band to bin %d" $screen_hz $screen_bin $screen_counted $screen_band]
 puts [format "sndr_db = %.2f" $sndr_6]
 puts [format "spur_rise_db = %.2f" [tcl::mathfunc::min {*}$rises]]

@@ -54,6 +54,8 @@ let gap_ns = 1e9 * (gap_fall + gap_rise - abs(gap_fall - gap_rise)) / 2
 * WIDTH AND DELAYED COPIES
 meas tran p1_width trig v(p1) val=mid rise=1 from=100n targ v(p1) val=mid fall=1 from=150n
 let p1_ns = 1e9 * p1_width
+meas tran p2_width trig v(p2) val=mid rise=1 from=150n targ v(p2) val=mid fall=1 from=200n
+let p2_ns = 1e9 * p2_width
 meas tran d1r trig v(p1) val=mid rise=1 from=200n targ v(p1d) val=mid rise=1 from=200n
 meas tran d1f trig v(p1) val=mid fall=1 from=150n targ v(p1d) val=mid fall=1 from=150n
 meas tran d2r trig v(p2) val=mid rise=1 from=150n targ v(p2d) val=mid rise=1 from=150n
@@ -81,7 +83,7 @@ let edge_ns = 1e9 * slowest
 meas tran supply_current avg i(vdd) from=100n to=200n
 let power_uw = -1e6 * supply_current * vdd_level
 
-print gap_ns p1_ns edge_ns delay_min_ns delay_max_ns power_uw
+print gap_ns p1_ns p2_ns edge_ns delay_min_ns delay_max_ns power_uw
 .endc
 
 .end

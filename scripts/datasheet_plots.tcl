@@ -23,7 +23,7 @@ proc plot {args} {
 plot spectrum [file join $out spectrum.png] "Output spectrum, -6 dBFS tone near 30 kHz, model at $corner" \
     [file join $run sndr_m6.codes] "-6 dBFS"
 plot sndr [file join $out sndr_level.png] "SNDR against input level, model at $corner" [file join $run sndr_levels.txt]
-plot spectrum [file join $out test_mode.png] "One unit 1% off, 0.8 FS tone, model at $corner" \
+plot spectrum [file join $out test_mode.png] "One unit 1% off, 0.8 FS tone near 10 kHz, model at $corner" \
     [file join $run test_mode.codes] "test mode" [file join $run dwa_mode.codes] "DWA"
 
 # OTA1 LOOP GAIN

@@ -300,7 +300,8 @@ proc loopmodel::histogram {codes} {
 # Runs the block decks and a deck of parts (ladder taps, reference at the pins, the capacitance of each
 # cmim geometry) through the corner's header and netlist, and returns {params sources area}: the model's
 # parameters without the run's own entries, a line for each naming where it came from, and unit 0's
-# area in um^2. Needs blocks.tcl.
+# area in um^2. Needs blocks.tcl. Each integrator settles with the time constant of its OTA's loop
+# crossover in the integrating phase; int1_settle's slewing run would cost several times as much.
 proc loopmodel::measure {base root header netlist} {
     set netlist_text [blocks::text_of $netlist]
     set core [loopmodel::flatten $netlist_text frontend]
@@ -332,7 +333,7 @@ proc loopmodel::measure {base root header netlist} {
     set jobs [dict create \
         ota1 [list [file join $root benches ota1.sp] [list tclsh [file join $root benches ota_post.tcl]]] \
         ota2 [list [file join $root benches ota2.sp] [list tclsh [file join $root benches ota_post.tcl]]] \
-        int1_settle [list [file join $root benches int1_settle.sp] [list tclsh [file join $root benches int1_settle.tcl]]] \
+        phasegen [list [file join $root benches phasegen.sp] ""] \
         noise [list [file join $root benches noise.sp] [list tclsh [file join $root benches noise_post.tcl]]] \
         parts [list $parts ""]]
     set out [blocks::run $jobs $base $root $header $netlist]
@@ -358,10 +359,8 @@ proc loopmodel::measure {base root header netlist} {
     set vref [expr {[blocks::figure [dict get $out parts] {v\(vrefp\)}] - [blocks::figure [dict get $out parts] {v\(vrefn\)}]}]
 
     # OTAS, SETTLING, NOISE
-    set settle_ns [blocks::figure [dict get $out int1_settle] settle_ns]
-    if {![regexp {of a ([0-9.]+) ns phase} [dict get $out int1_settle] -> transfer_ns]} {
-        error "model: int1_settle printed no phase length"
-    }
+    set transfer_ns [blocks::figure [dict get $out phasegen] p2_ns]
+    set crossover1 [blocks::figure [dict get $out ota1] transfer_crossover_hz]
     set crossover2 [blocks::figure [dict get $out ota2] transfer_crossover_hz]
     set noise [blocks::figure [dict get $out noise] inband_uvrms]
     set params [dict create \
@@ -369,7 +368,7 @@ proc loopmodel::measure {base root header netlist} {
         unit1 $unit1 unit2 $unit2 ci2 $ci2 \
         gain1 [expr {10 ** ([blocks::figure [dict get $out ota1] dc_gain_db] / 20.0)}] \
         gain2 [expr {10 ** ([blocks::figure [dict get $out ota2] dc_gain_db] / 20.0)}] \
-        tau1_ns [expr {1e9 * [loopmodel::tau_from_settling [expr {1e-9 * $settle_ns}] 0.002]}] \
+        tau1_ns [expr {1e9 * [loopmodel::tau_from_crossover $crossover1]}] \
         tau2_ns [expr {1e9 * [loopmodel::tau_from_crossover $crossover2]}] \
         swing1 [expr {1e-3 * [blocks::figure [dict get $out ota1] swing_mv]}] \
         swing2 [expr {1e-3 * [blocks::figure [dict get $out ota2] swing_mv]}] \
@@ -383,9 +382,9 @@ proc loopmodel::measure {base root header netlist} {
         [format "cmim %s F: capacitance of each geometry, parts deck" [join [lmap {g c} $cmim {format "%s %.4e" $g $c}] ", "]] \
         [format "gain1 %.1f (%.2f dB), swing1 %.1f mV: ota1 bench" [dict get $params gain1] [blocks::figure [dict get $out ota1] dc_gain_db] [expr {1e3 * [dict get $params swing1]}]] \
         [format "gain2 %.1f (%.2f dB), swing2 %.1f mV: ota2 bench" [dict get $params gain2] [blocks::figure [dict get $out ota2] dc_gain_db] [expr {1e3 * [dict get $params swing2]}]] \
-        [format "tau1 %.3f ns: int1_settle %.2f ns to 0.2%%" [dict get $params tau1_ns] $settle_ns] \
+        [format "tau1 %.3f ns: OTA1 crossover %.1f MHz in the integrating phase, ota1 bench" [dict get $params tau1_ns] [expr {1e-6 * $crossover1}]] \
         [format "tau2 %.3f ns: OTA2 crossover %.1f MHz in the integrating phase, ota2 bench" [dict get $params tau2_ns] [expr {1e-6 * $crossover2}]] \
-        [format "transfer %.2f ns: phase 2 in the int1_settle run" $transfer_ns] \
+        [format "transfer %.2f ns: phase 2's width, phasegen bench" $transfer_ns] \
         [format "thresholds %s mV: ladder taps, parts deck" [lmap t [dict get $params threshold] {format %.3f [expr {1e3 * $t}]}]] \
         [format "noise sigma %.1f uV a sample: noise bench %.2f uVrms in band times sqrt(32)" [expr {1e6 * [dict get $params noise_sigma]}] $noise]]
     # The kit's mismatch figure holds for the unit's drawn area.
