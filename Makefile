@@ -1,7 +1,7 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl layout layout-png plots flow test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout layout-png plots datasheet flow test signoff typical loop8 bench pending clean check
 
 all: netlists rtl layout
 
@@ -22,6 +22,14 @@ layout:
 PLOT_RUN ?= build/signoff/datsam/spec/model/tt_1v20_27c
 plots:
 	tclsh scripts/datasheet_plots.tcl $(PLOT_RUN) doc
+
+# Datasheet rows from the last signoff run of both configurations:
+# make datasheet RUN="CI run of commit abc1234, 2026-12-21"
+RUN ?= local signoff run in build/signoff, written at commit $(shell git describe --always --dirty)
+DATSAM_VALUES ?= build/signoff/datsam/spec/values.csv
+FRONTEND_VALUES ?= build/signoff/frontend/spec/values.csv
+datasheet:
+	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES)
 
 layout-png: layout
 	$(PYTHON_EXE) layout/frontend_png.py build/layout/frontend.gds doc/frontend_layout.png
