@@ -236,6 +236,11 @@ foreach level $levels {
     lappend powers $power
     lappend incm_errors [expr {$incm - $vcmi}]
     set pins($level) [list $vin $vref]
+    # States held in phase 1 of every cycle after release, for the cycle-by-cycle model
+    set held_first [expr {[edge [expr {$reset_cycles + 1}]] + $read_offset}]
+    set held_count [expr {$window_end - $reset_cycles}]
+    set held($level) [list [dsm::sampled_peak $table x1p x1n $held_first $period $held_count] \
+        [dsm::sampled_peak $table yp yn $held_first $period $held_count]]
     set histogram($level) [loopmodel::histogram $codes]
     puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints" \
         $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {1e3 * $vcmi}] [expr {[info exists points] ? $points : "?"}]]
@@ -270,8 +275,9 @@ foreach line $sources {
 }
 set measured_levels {}
 set modelled_levels {}
-foreach level $levels mean $means peak1 $peaks1 peak2 $peaks2 {
+foreach level $levels mean $means {
     lassign $pins($level) vin vref
+    lassign $held($level) peak1 peak2
     set run [dict merge $measured [dict create vref $vref offset [lrepeat 8 0.0] noise_sigma 0 noise_seed 1 \
         input_dc $vin tone_amplitude 0 tone_cycles 0 tmode 0 \
         reset_cycles $reset_cycles settle_cycles $settle_cycles counted_cycles $counted_cycles]]
@@ -283,7 +289,7 @@ foreach level $levels mean $means peak1 $peaks1 peak2 $peaks2 {
     set model_mean [dsm::mean $model_codes]
     lappend measured_levels [list $mean $peak1 $peak2]
     lappend modelled_levels [list $model_mean $model_x1 $model_y]
-    puts [format "level %+.1f V: mean code %.5f transistors, %.5f model; int1 peak %.1f and %.1f mV, int2 peak %.1f and %.1f mV" \
+    puts [format "level %+.1f V: mean code %.5f transistors, %.5f model; held int1 peak %.1f and %.1f mV, held int2 peak %.1f and %.1f mV" \
         $level $mean $model_mean [expr {1e3 * $peak1}] [expr {1e3 * $model_x1}] [expr {1e3 * $peak2}] [expr {1e3 * $model_y}]]
     puts "histogram $level, codes 0 to 8: transistors $histogram($level), model [loopmodel::histogram $model_codes]"
 }

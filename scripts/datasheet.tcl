@@ -623,7 +623,7 @@ proc datasheet::main {arguments} {
         --run "" \
         --datsam build/signoff/datsam/spec/values.csv \
         --frontend build/signoff/frontend/spec/values.csv \
-        --out [file join $root doc datasheet_rows.md]]
+        --out [file join $root doc datasheet.md]]
     if {[llength $arguments] % 2} {
         error "usage: tclsh scripts/datasheet.tcl --run DESCRIPTION \[--datsam CSV\] \[--frontend CSV\] \[--out FILE\]"
     }
@@ -648,9 +648,26 @@ proc datasheet::main {arguments} {
     }
     set text [page $run $configs]
 
-    set handle [open [dict get $options --out] w]
+    # The table replaces what lies between the two marker lines of the datasheet.
+    set out [dict get $options --out]
+    if {![file exists $out]} {
+        error "$out is missing"
+    }
+    set handle [open $out r]
     fconfigure $handle -encoding utf-8
-    puts -nonewline $handle $text
+    set sheet [read $handle]
+    close $handle
+    set begin "<!-- rows begin -->\n"
+    set end "<!-- rows end -->"
+    set first [string first $begin $sheet]
+    set last [string first $end $sheet]
+    if {$first < 0 || $last < $first} {
+        error "$out has no lines '[string trim $begin]' and '$end' around the rows"
+    }
+    set sheet [string replace $sheet [expr {$first + [string length $begin]}] [expr {$last - 1}] $text]
+    set handle [open $out w]
+    fconfigure $handle -encoding utf-8
+    puts -nonewline $handle $sheet
     close $handle
 }
 

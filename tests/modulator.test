@@ -116,4 +116,17 @@ test peak-2 {negative differences count by magnitude} -body {
     format %.3f [dsm::peak_difference [wave::read $record] x1n x1p 1e-7]
 } -result 0.200
 
+test sampled-1 {held peak once a cycle, the largest first} -body {
+    format %.3f [dsm::sampled_peak [wave::read $record] x1p x1n 0 1e-7 2]
+} -result 0.100
+
+test sampled-2 {held peak once a cycle, the largest last, between samples ignored} -body {
+    list [format %.3f [dsm::sampled_peak [wave::read $record] x1p x1n 0 1e-7 4]] \
+        [format %.3f [dsm::sampled_peak [wave::read $record] x1p x1n 0.5e-7 1e-7 2]]
+} -result {0.200 0.100}
+
+test sampled-3 {a sample past the record fails} -body {
+    dsm::sampled_peak [wave::read $record] x1p x1n 0 1e-7 5
+} -returnCodes error -result {time 4e-7 lies outside the waveform}
+
 cleanupTests

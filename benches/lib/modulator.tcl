@@ -100,3 +100,23 @@ proc dsm::peak_difference {table plus minus start} {
     }
     return $peak
 }
+
+# Largest magnitude of the difference of two columns sampled once a cycle, at first + k period for k
+# from 0 to count - 1: the held states that a cycle-by-cycle model gives, without the transients between.
+proc dsm::sampled_peak {table plus minus first period count} {
+    set times [wave::column $table time]
+    set high [wave::column $table $plus]
+    set low [wave::column $table $minus]
+    if {$count < 1} {
+        error "dsm: no cycles to sample"
+    }
+    set peak 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$first + $k * $period}]
+        set value [expr {abs([wave::at $times $high $t] - [wave::at $times $low $t])}]
+        if {$value > $peak} {
+            set peak $value
+        }
+    }
+    return $peak
+}
