@@ -1,7 +1,7 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl layout layout-png plots datasheet flow test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout layout-png plots datasheet low-gain-case flow test signoff typical loop8 bench pending clean check
 
 all: netlists rtl layout
 
@@ -30,6 +30,10 @@ DATSAM_VALUES ?= build/signoff/datsam/spec/values.csv
 FRONTEND_VALUES ?= build/signoff/frontend/spec/values.csv
 datasheet:
 	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES)
+
+# The model tests' recorded low-gain case
+low-gain-case:
+	tclsh scripts/low_gain_case.tcl
 
 layout-png: layout
 	$(PYTHON_EXE) layout/frontend_png.py build/layout/frontend.gds doc/frontend_layout.png

@@ -78,6 +78,7 @@ set status [catch {
     # At 0.8 of full scale every unit toggles. Unit k 1% off, largest in-band spur with the test mode
     # against that with DWA.
     set rises {}
+    set error_spurs {}
     foreach k {0 1 2 3 4 5 6 7} {
         set units [dict get $base unit1]
         lset units $k [expr {1.01 * [lindex $units $k]}]
@@ -90,6 +91,7 @@ set status [catch {
             set at($mode) $bin
         }
         lappend rises [expr {$spur(1) - $spur(0)}]
+        lappend error_spurs $spur(1)
         if {[lindex $rises end] == [tcl::mathfunc::min {*}$rises]} {
             # The datasheet's test-mode plot shows the unit that a tester sees least.
             file copy -force [file join $folder spur_${k}_1.codes] [file join $folder test_mode.codes]
@@ -99,6 +101,18 @@ set status [catch {
         puts [format "unit %d 1%% off: largest spur %.1f dBFS (bin %d) in test mode, %.1f dBFS (bin %d) with DWA, rise %.1f dB" \
             $k $spur(1) $at(1) $spur(0) $at(0) [lindex $rises end]]
     }
+
+    # SCREEN MARGIN
+    # A nominal chip in test mode must stay clear of the bound that a 1% unit error exceeds, or the
+    # tester cannot tell the two apart. The drawn units' own spread shows here.
+    set run [dict merge $base [dict create tmode 1 tone_amplitude [expr {0.8 * $full}] \
+        counted_cycles $screen_counted tone_cycles $screen_bin]]
+    lassign [loopmodel::run $image $folder screen_nominal $run] codes
+    lassign [spectrum::largest_spur [spectrum::power $codes] $screen_bin $screen_band] power bin
+    set nominal [spectrum::dbfs $power 4.0]
+    set bound [tcl::mathfunc::min {*}$error_spurs]
+    puts [format "test mode, no unit off: largest spur %.1f dBFS (bin %d); a 1%% error on any unit gives at least %.1f dBFS" \
+        $nominal $bin $bound]
 } message]
 if {$status} {
     puts stderr "model: $message"
@@ -109,3 +123,4 @@ puts [format "SNDR tone %.1f Hz, bin %d of %d, band to bin %d" $tone_hz $tone_bi
 puts [format "screen tone %.1f Hz, bin %d of %d, band to bin %d" $screen_hz $screen_bin $screen_counted $screen_band]
 puts [format "sndr_db = %.2f" $sndr_6]
 puts [format "spur_rise_db = %.2f" [tcl::mathfunc::min {*}$rises]]
+puts [format "screen_margin_db = %.2f" [expr {$bound - $nominal}]]

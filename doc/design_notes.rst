@@ -496,6 +496,96 @@ repair and the clock tree 212, on a 6,985 um^2 core at 33% utilisation.
 The stock flow places fill after detailed routing, where the router never checks it. Our fill (no decap
 cells) goes in just before detailed routing instead.
 
+Model
+-----
+
+model/datsam_model.sv is the loop in real numbers, one clock cycle per step, around rtl/dwa.sv itself.
+In phase 1 the flash compares y with the ladder's thresholds plus each comparator's offset, int1 samples
+the input with its noise and int2 samples x1. In phase 2 each integrator takes the charge of its
+sampled input and of its DAC units as sel sets them, leaks by its OTA's finite gain, settles with its
+OTA's time constant and clips at its OTA's linear swing. The DWA logic registers the pointer and the
+code when phase 2 falls.
+
+The model bench (benches/model.tcl) and mod_dc take its parameters from block runs at their own corner,
+through signoff's header and netlist (benches/lib/blocks.tcl writes the decks, benches/lib/loop_model.tcl
+reads the figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - OTA gain and linear swing
+     - ota1 and ota2 benches (dc_gain_db, swing_mv)
+   * - OTA time constant
+     - 1/(2 pi f) of the loop crossover in the integrating phase, printed by the same benches
+   * - Phase 2 width
+     - phasegen bench (p2_ns)
+   * - Thresholds and reference
+     - a parts deck: the ladder's taps and vrefp - vrefn at the pins
+   * - Unit weights
+     - the simulated netlist: each unit's cmim, plus its top plate's wiring capacitance to its own
+       bottom plate, less that to the other side's, over Cf1 (or Cf2), with each cmim geometry's
+       capacitance from the parts deck
+   * - Noise
+     - noise bench, as a Gaussian at the input with sigma = inband sqrt(OSR)
+   * - Comparator offsets and unit errors (model bench only)
+     - seeded draws at the 10 mV limit and at the kit's 1%/sqrt(area)
+
+An earlier cut timed each integrator from int1_settle's 0.2% settling time, but that run took 20 min
+of CPU at one corner, so both now use their OTA's crossover; the error left after 46 ns is below 1e-3
+either way. The int2 coefficients first counted only Ci2 as sampling x1, which gave y += 3 x1 - v and
+a start-up overshoot to 425 mV in the model; int2's DAC units sample x1 too, so each of its units is
+counted in both terms.
+
+SNDR and the test-mode screen
+.............................
+
+At -6 dBFS the model gives 69.94, 70.19 and 68.95 dB at tt, ss and ff (``signoff sim`` of the model
+bench on commit 8e2f927 and later), against 66 dB and the 70 dB stretch. The extracted core's units
+differ by up to 1.3% through their top-plate couplings (``tclsh scripts/unit_weights.tcl``), which DWA
+shapes out of band.
+
+The first spur_rise run used the SNDR tone near 30 kHz with 2^14 cycles and gave 7.07 dB at tt. Two
+things held it down. The comparator offsets, drawn at the 10 mV limit, give the quantizer harmonics
+that the NTF suppresses by only 45 dB at 120 kHz, so with DWA the largest in-band spur was the fourth
+harmonic at -80 dBFS. And with units 0 and 7 toggling only near the peaks, and unit 2 already 0.7% low,
+a 1% error on some units raised the test-mode spur to no more than -73 dBFS. With the tone near 10 kHz
+the quantizer's harmonics sit under 60 dB or more of noise shaping while a unit error's harmonics up to
+the 15th stay in band, and 2^16 cycles lower the shaped noise in each bin by 6 dB. spur_rise is then
+16.95, 13.86 and 19.93 dB at tt, ss and ff. The datasheet gives this as the tester's procedure.
+
+The same runs show the screen's real limit. In test mode a chip with no unit off already has its
+largest spur at -62.1 dBFS (tt) from the units' own 1.3% spread, above the -72.8 dBFS that a 1% error
+on unit 2 gives, so a tester could not tell a good chip from one with a unit 1% off. The project row
+``screen_margin`` (the smallest 1%-error spur over the nominal chip's spur, at least 6 dB) holds this:
+-10.7 dB at tt and -9.06 dB at ff. The couplings come from the array's routing.
+
+Agreement with the transistors
+..............................
+
+mod_dc runs the model at its three levels with its reset and windows, the input and reference as
+measured at the pins, zero offsets, the netlist's units and no noise. It prints both codes' histograms
+and compares the mean codes (model_agree) and the peaks of x1 and y as held in phase 1 of each cycle
+(project rows ``int1_peak_agree`` and ``int2_peak_agree``, within 10% of the transistors' largest).
+The transistors' own peak rows (int1_peak_mv, int2_peak_mv) take the largest value at any time,
+including the transitions inside each phase, which the model does not have.
+
+In the model, the held peaks at +-0.4 V barely depend on the OTAs' gain (within 2% from ideal down to
+40 dB, 7% at 30 dB), and the mean code moves by 0.1% of full scale at 40 dB and 0.6% at 30 dB. So
+neither DC figure catches a 40 dB OTA. tests/model.test covers the parameter path itself (each block
+figure, printed with a known value, must reach its model parameter) and holds a recorded 30 dB case
+(tests/cases/low_gain.txt, from the model through scripts/low_gain_case.tcl), which an ideal model fails
+on the mean code and the model with the case's gains passes.
+
+Planted fault
+.............
+
+tests/faults/int2_feedback.patch writes int2's Cf2 at 8.13 um square in place of 11.5 um. Half of Cf2
+doubles both of int2's coefficients, y clips at OTA2's swing and SNDR falls to 46.36 dB at ff_1v26_85c
+(``signoff sim`` of the model bench on a patched copy). The block benches do not see it.
+
 Limits and targets still missed
 -------------------------------
 

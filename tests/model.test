@@ -159,4 +159,104 @@ test render-3 {a netlist without the core fails} -body {
     blocks::extracted_core ".subckt bias a\n.ends\n"
 } -returnCodes error -result {blocks: the netlist holds no frontend}
 
+# PARAMETER PATH
+# The block runs are replaced by printed text with known figures, so every parameter can be traced
+# from what a block prints to what the model reads.
+proc fake_blocks {jobs base root header netlist} {
+    foreach name {ota1 ota2 noise phasegen parts} {
+        if {![dict exists $jobs $name]} {
+            error "no $name job"
+        }
+    }
+    set parts "v(vrefp) = 8.49e-01\nv(vrefn) = 3.51e-01\n"
+    foreach tap {9 11 13 15 17 19 21 23} {
+        append parts "v(t$tap) = [expr {0.35 + $tap / 64.0}]\n"
+    }
+    # Capacitance in the order of the parts deck's geometries: 10, 11 by 10, 11.5, 20 and 4.03 um
+    foreach k {0 1 2 3 4} value {100e-15 110e-15 200e-15 400e-15 25e-15} {
+        append parts "cmim$k = $value\n"
+    }
+    return [dict create \
+        ota1 "pm_deg = 76\ntransfer_crossover_hz = 1.0e8\npm_deg = 85\ndc_gain_db = 60.00\nswing_mv = 500.0\n" \
+        ota2 "transfer_crossover_hz = 2.0e7\ndc_gain_db = 40.00\nswing_mv = 640.0\n" \
+        noise "inband_uvrms = 50.00\n" \
+        phasegen "gap_ns = 1.5\np1_ns = 46.0\np2_ns = 46.5\n" \
+        parts $parts]
+}
+set second_text {
+.subckt int2in topp topn inp inn ginp ginn gsh bp vss
+XCP topp bp cap_cmim w=11.5u l=11.5u m=1
+XCN topn bn cap_cmim w=11.5u l=11.5u m=1
+.ends
+.subckt dac2slice topp topn inp inn ginp ginn vrefp vrefn gpp gpn gnp gnn vdd vss
+XCP topp bp cap_cmim w=4.03u l=4.03u m=1
+XCN topn bn cap_cmim w=4.03u l=4.03u m=1
+.ends
+}
+
+test path-1 {each block figure reaches its parameter} -setup {
+    rename blocks::run real_run
+    rename fake_blocks blocks::run
+} -body {
+    set netlist [write_file [makeFile {} path.spice] "$core_text\n$second_text"]
+    lassign [loopmodel::measure [makeDirectory path] $root /h.spice $netlist] params sources area
+    set shown {}
+    foreach name {vref gain1 gain2 swing1 swing2 tau1_ns tau2_ns transfer_ns noise_sigma ci2} {
+        lappend shown $name [format %.5g [dict get $params $name]]
+    }
+    lappend shown unit1_1 [format %.5f [lindex [dict get $params unit1] 1]] unit2_0 [format %.5f [lindex [dict get $params unit2] 0]]
+    lappend shown threshold_7 [format %.5f [lindex [dict get $params threshold] 7]] area [format %.1f $area]
+} -cleanup {
+    rename blocks::run fake_blocks
+    rename real_run blocks::run
+} -result {vref 0.498 gain1 1000 gain2 100 swing1 0.5 swing2 0.64 tau1_ns 1.5915 tau2_ns 7.9577 transfer_ns 46.5 noise_sigma 0.00028284 ci2 1 unit1_1 0.26772 unit2_0 0.12500 threshold_7 0.21875 area 100.0}
+
+# LOW-GAIN CASE
+# tests/cases/low_gain.txt holds a conversion with 30 dB OTAs at the three DC levels (see its first
+# lines). The mean codes of an ideal model lie outside model_agree's 0.5%, and the model given the
+# case's gains agrees.
+set image [file join [makeDirectory lowgain] model.vvp]
+exec iverilog -g2012 -Wno-timescale -o $image [file join $root model datsam_model.sv] [file join $root rtl dwa.sv]
+proc read_case {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set levels {}
+    foreach line [split $text \n] {
+        if {[regexp {^level (\S+) mean (\S+) x1 (\S+) y (\S+)$} $line -> level mean x1 y]} {
+            lappend levels [list $level $mean $x1 $y]
+        } elseif {[regexp {^params (.*)$} $line -> params]} {
+            set base $params
+        }
+    }
+    return [list $base $levels]
+}
+proc model_levels {image base levels gain} {
+    set result {}
+    foreach level $levels {
+        set run [dict merge $base [dict create gain1 $gain gain2 $gain input_dc [lindex $level 0]]]
+        lassign [loopmodel::run $image [file dirname $image] level $run] codes x1 y
+        set sum 0
+        foreach code $codes {
+            incr sum $code
+        }
+        lappend result [list [expr {double($sum) / [llength $codes]}] $x1 $y]
+    }
+    return $result
+}
+
+test lowgain-1 {an ideal model fails the recorded low-gain case} -body {
+    lassign [read_case [file join $root tests cases low_gain.txt]] base levels
+    set recorded [lmap level $levels {lrange $level 1 3}]
+    set agree [loopmodel::agreement $recorded [model_levels $image $base $levels 1e9]]
+    expr {[lindex $agree 0] > 0.5}
+} -result 1
+
+test lowgain-2 {the model given the case's gains agrees with it} -body {
+    lassign [read_case [file join $root tests cases low_gain.txt]] base levels
+    set recorded [lmap level $levels {lrange $level 1 3}]
+    set agree [loopmodel::agreement $recorded [model_levels $image $base $levels [expr {10 ** 1.5}]]]
+    list [expr {[lindex $agree 0] <= 0.5}] [expr {[lindex $agree 1] <= 10}] [expr {[lindex $agree 2] <= 10}]
+} -result {1 1 1}
+
 cleanupTests

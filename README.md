@@ -125,10 +125,11 @@ its worst slack and routing violations.
 | spice/ | hand-written levels: frontend (the drawn core), int1, int2, quantizer, dwa_logic, datsam |
 | layout/ | Magic script of the core, and the scripts that finish its GDS and draw its PNG |
 | rtl/ | DWA logic |
+| model/ | real-number model of the loop in SystemVerilog, around rtl/dwa.sv |
 | flow/ | OpenROAD flow set-up for the DWA logic: config, SDC, the flow script and its report parser |
-| benches/ | ngspice decks, the whole-modulator command and their Tcl measurements (benches/lib) |
-| tb/ | logic benches |
+| benches/ | ngspice decks, the whole-modulator and model commands and their Tcl measurements (benches/lib) |
+| tb/ | logic benches, one of them around the model |
 | tests/ | tcltest files for the measurements, cases and fault patches |
 | signoff/ | configurations (datsam, frontend), locked limits (copies) and the pending list |
-| scripts/ | netlisting, logic build and the crossings run |
-| doc/ | review table, run-time record and design notes |
+| scripts/ | netlisting, logic build, crossings run, plots, datasheet table and the unit-weight report |
+| doc/ | datasheet and its plots, review table, run-time record and design notes |
