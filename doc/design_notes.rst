@@ -398,8 +398,27 @@ covers 118,510 um^2, and its extraction holds 235 MOS fingers, 140 cmim and one 
        topp, sp, vcmi, sn, topn, top-plate spines in the column gaps: 24.04, 24.48 and 23.90 ns
        (``signoff run signoff/frontend.toml``).
 
-Top-plate coupling still differs from unit to unit, 1.6 to 4.4 fF on a 125 fF unit, which another
-routing pass should even out.
+   * - int1's DAC units differed by 1.307% (side means 124.97 to 126.62 fF, ``tclsh
+       scripts/unit_weights.tcl`` on signoff's extraction of the earlier layout), with units 0, 2, 5
+       and 7 as the outliers.
+     - Those four units sit in the outer rows, where each column's outermost bottom-plate spines ran
+       4 to 5 um beside a top-plate spine from the array down to the switch rows (1.1 to 1.4 fF each,
+       topp to bn0 and bn2, topn to bp0 and bp2, in a Magic extraction with plates, sheets and spines
+       labelled apart). In the n switch row's channel the topn track faced
+       bn0's at 1.6 um wherever vrefn's short track left a gap (2.2 fF). Each half column's metal6 ran
+       1.9 um past its outer unit's edge to the TopVia1 island but stopped 0.8 um inside the inner
+       unit's edge (0.35 fF more on the outer units), and the outer units' spines crossed under the
+       sheets in the row gaps (up to 0.1 fF).
+     - vss metal4 lines fill the two outer spine slots of every unit column, from the top unit down past
+       the lowest unit track, and vrefn's track runs the length of topn's. A DAC column's sheet now
+       stays inside both outer edges and reaches its island through a 1.64 um strap, and the inner edge
+       gets the same strap, TopVia1 and metal5. Grounded metal5 lies between the sheets and the spines
+       in the row gaps. The spread is 0.043% (side means 125.84 to 125.90 fF on the p side, 125.83 to
+       125.93 fF on the n side) on the extraction of ``signoff run signoff/frontend.toml``, whose
+       settling row reads 23.85 to 24.43 ns over the three corners.
+
+These figures are Magic's coupling model, so the units match to the accuracy of that model. The top
+plates now carry 114 and 116 fF of wiring (109 and 104 fF before), more of it to vss.
 
 Matching bench and planted faults
 ---------------------------------

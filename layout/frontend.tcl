@@ -330,15 +330,33 @@ proc halftop {c1 c2 half net sx} {
     set r [expr {$half eq "top" ? 3 : 1}]
     lassign [plate_at $c1 $r] x1 y1
     lassign [plate_at $c2 $r] x2 y2
+    set vx [expr {max($x1 + 1.12, min($x2 + $plate - 1.74, $sx - 1.1))}]
+    set lo [expr {$y1 + 0.8}]
+    set hi [expr {$y1 + $pitchy + $plate - 0.8}]
     if {$half eq "top"} {
         set island [expr {$y1 + $pitchy + $plate + 0.94}]
-        rect metal6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 + $plate - 0.8}] [expr {$island + 0.94}]
+        set mirror [expr {$y1 - 1.56}]
     } else {
         set island [expr {$y1 - 1.56}]
-        rect metal6 [expr {$x1 + 0.8}] [expr {$island - 0.32}] [expr {$x2 + $plate - 0.8}] [expr {$y1 + $pitchy + $plate - 0.8}]
+        set mirror [expr {$y1 + $pitchy + $plate + 0.94}]
     }
-    set vx [expr {max($x1 + 1.12, min($x2 + $plate - 1.74, $sx - 1.1))}]
+    if {$c1 != $c2} {
+        rect metal6 [expr {$x1 + 0.8}] [expr {min($lo, $island - 0.32)}] [expr {$x2 + $plate - 0.8}] [expr {max($hi, $island + 0.94)}]
+        island $net $sx $vx $island
+        return
+    }
+
+    # A DAC column's sheet keeps inside both of its units' outer edges, and reaches its island through
+    # a strap. The inner edge gets the same strap, TopVia1 and metal5, so that both units of the half
+    # see the same plate edges.
+    rect metal6 [expr {$x1 + 0.8}] $lo [expr {$x2 + $plate - 0.8}] $hi
+    set sl [expr {max($x1 + 0.8, min($vx - 0.32, $x2 + $plate - 2.44))}]
+    foreach y [list $island $mirror] {
+        rect metal6 $sl [expr {min($lo, $y - 0.32)}] [expr {$sl + 1.64}] [expr {max($hi, $y + 0.94)}]
+    }
     island $net $sx $vx $island
+    rect via5 $vx $mirror [expr {$vx + 0.62}] [expr {$mirror + 0.62}]
+    rect metal5 [expr {max($x1, min($vx, $sx - 0.15))}] $mirror [expr {min($x2 + $plate, max($vx + 0.62, $sx + 0.15))}] [expr {$mirror + 0.62}]
 }
 proc bottom {c r net j} {
     lassign [plate_at $c $r] x y
@@ -472,6 +490,46 @@ dict for {net chs} $tracks {
 foreach s $spines {
     lassign $s net x lo hi
     rect metal4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+}
+
+# UNIT SHIELDS
+# vrefn's track lies between topn's and the first unit track, so it runs along all of topn's.
+dict for {ch ty} [dict get $tracks topn] {
+    if {![dict exists $tracks vrefn $ch]} continue
+    set xs [lmap s $spines {expr {[lindex $s 0] in {topn vrefn} ? [lindex $s 1] : [continue]}}]
+    lappend xs {*}[lmap t $terms {expr {[lindex $t 0] in {topn vrefn} && [lindex $t 3] == $ch ? [lindex $t 1] : [continue]}}]
+    set vy [dict get $tracks vrefn $ch]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$vy - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$vy + 0.15}]
+}
+
+# vss lines in the outer slots of every unit column keep the top-plate spines in the column gaps
+# away from the bottom-plate spines, from the top unit down past the lowest unit track
+set ys {}
+foreach k {0 1 2 3 4 5 6 7} { foreach net [list bp$k bn$k] { lappend ys {*}[dict values [dict get $tracks $net]] } }
+set shieldlo [expr {[tcl::mathfunc::min {*}$ys] - 0.45}]
+foreach c {9 10 11 12} {
+    lassign [plate_at $c 0] x y0
+    lassign [plate_at $c 4] x y4
+    foreach j {1 6} {
+        set sx [slot $c $j]
+        rect via4 [expr {$sx - 0.15}] [expr {$y0 + 0.15}] [expr {$sx + 0.15}] [expr {$y0 + 0.45}]
+        rect metal4 [expr {$sx - 0.15}] $shieldlo [expr {$sx + 0.15}] [expr {$y4 + $plate - 0.3}]
+    }
+
+    # metal5 between the sheets and the bottom-plate spines in the gaps they cross
+    foreach r {1 3} {
+        set g [expr {$arrayy + $r * $pitchy + $plate}]
+        rect metal5 [expr {$x + 1.95}] [expr {$g + 0.5}] [expr {$x + 8.45}] [expr {$g + 2.5}]
+        foreach j {1 6} { rect via4 [expr {[slot $c $j] - 0.15}] [expr {$g + 1.35}] [expr {[slot $c $j] + 0.15}] [expr {$g + 1.65}] }
+    }
+
+    # In the middle gap the same metal5 also screens each inner TopVia1 from the other half's unit.
+    set g [expr {$arrayy + 2 * $pitchy + $plate}]
+    rect metal5 $x [expr {$g + 0.25}] [expr {$x + 2.45}] [expr {$g + 1.2}]
+    rect metal5 [expr {$x + 2.45}] [expr {$g + 0.5}] [expr {$x + 7.95}] [expr {$g + 2.5}]
+    rect metal5 [expr {$x + 7.95}] [expr {$g + 1.8}] [expr {$x + $plate}] [expr {$g + 2.75}]
+    rect via4 [expr {[slot $c 1] - 0.15}] [expr {$g + 0.6}] [expr {[slot $c 1] + 0.15}] [expr {$g + 0.9}]
+    rect via4 [expr {[slot $c 6] - 0.15}] [expr {$g + 2.1}] [expr {[slot $c 6] + 0.15}] [expr {$g + 2.4}]
 }
 
 # PORTS
