@@ -169,12 +169,17 @@ foreach level $levels {
     launch $level
 }
 
-# The model's block parameters at this corner come from their own decks while the levels run.
+# The model's block parameters at this corner come from their own decks while the levels run. A short
+# run has no model.
+set short [info exists env(DATSAM_MOD_DC_CYCLES)]
 set model_image [file join $env(SIGNOFF_DIR) model.vvp]
-set model_status [catch {
-    exec iverilog -g2012 -Wall -Wno-timescale -o $model_image [file join $root model datsam_model.sv] [file join $root rtl dwa.sv] 2>@1
-    lassign [loopmodel::measure [file join $env(SIGNOFF_DIR) blocks] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] measured sources
-} model_message]
+set model_status 0
+if {!$short} {
+    set model_status [catch {
+        exec iverilog -g2012 -Wall -Wno-timescale -o $model_image [file join $root model datsam_model.sv] [file join $root rtl dwa.sv] 2>@1
+        lassign [loopmodel::measure [file join $env(SIGNOFF_DIR) blocks] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] measured sources
+    } model_message]
+}
 while {$running > 0} {
     vwait running
 }
@@ -265,6 +270,10 @@ puts [format "incm_error_mv = %.2f" [expr {1e3 * abs([dsm::worst $incm_errors])}
 # MODEL AT THE SAME LEVELS
 # Same reset and windows, the input and reference as measured at the pins, zero comparator offsets,
 # the netlist's capacitors without draws and no noise.
+if {$short} {
+    puts "mod_dc: short run, no model"
+    exit 0
+}
 if {$model_status} {
     puts stderr "mod_dc: model parameters: $model_message"
     exit 1
@@ -275,6 +284,8 @@ foreach line $sources {
 }
 set measured_levels {}
 set modelled_levels {}
+set busy_measured {}
+set busy_modelled {}
 foreach level $levels mean $means {
     lassign $pins($level) vin vref
     lassign $held($level) peak1 peak2
@@ -289,11 +300,22 @@ foreach level $levels mean $means {
     set model_mean [dsm::mean $model_codes]
     lappend measured_levels [list $mean $peak1 $peak2]
     lappend modelled_levels [list $model_mean $model_x1 $model_y]
+    # At zero input the loop idles in the flash's dead zone, and its excursions come from offsets of a
+    # few mV, which the agreement run sets to zero. Its peaks are printed and not judged.
+    if {abs($level) > 0} {
+        lappend busy_measured [list $mean $peak1 $peak2]
+        lappend busy_modelled [list $model_mean $model_x1 $model_y]
+    }
     puts [format "level %+.1f V: mean code %.5f transistors, %.5f model; held int1 peak %.1f and %.1f mV, held int2 peak %.1f and %.1f mV" \
         $level $mean $model_mean [expr {1e3 * $peak1}] [expr {1e3 * $model_x1}] [expr {1e3 * $peak2}] [expr {1e3 * $model_y}]]
     puts "histogram $level, codes 0 to 8: transistors $histogram($level), model [loopmodel::histogram $model_codes]"
 }
-lassign [loopmodel::agreement $measured_levels $modelled_levels] agree_mean agree_x1 agree_y
+set agree_mean [lindex [loopmodel::agreement $measured_levels $modelled_levels] 0]
+if {[llength $busy_measured] == 0} {
+    puts stderr "mod_dc: no level with an input, so no peaks to compare"
+    exit 1
+}
+lassign [loopmodel::agreement $busy_measured $busy_modelled] - agree_x1 agree_y
 puts [format "model_agree_pct = %.4f" $agree_mean]
 puts [format "int1_peak_agree_pct = %.2f" $agree_x1]
 puts [format "int2_peak_agree_pct = %.2f" $agree_y]
