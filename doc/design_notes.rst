@@ -575,11 +575,15 @@ the quantizer's harmonics sit under 60 dB or more of noise shaping while a unit 
 the 15th stay in band, and 2^16 cycles lower the shaped noise in each bin by 6 dB. spur_rise is then
 16.95, 13.86 and 19.93 dB at tt, ss and ff. The datasheet gives this as the tester's procedure.
 
-The same runs show the screen's real limit. In test mode a chip with no unit off already has its
+The same runs showed the screen's real limit. In test mode a chip with no unit off already had its
 largest spur at -62.1 dBFS (tt) from the units' own 1.3% spread, above the -72.8 dBFS that a 1% error
-on unit 2 gives, so a tester could not tell a good chip from one with a unit 1% off. The project row
-``screen_margin`` (the smallest 1%-error spur over the nominal chip's spur, at least 6 dB) holds this:
--10.7 dB at tt and -9.06 dB at ff. The couplings come from the array's routing.
+on unit 2 gave, so a tester could not have told a good chip from one with a unit 1% off. The project
+row ``screen_margin`` (the smallest 1%-error spur over the nominal chip's spur, at least 6 dB) holds
+this. It was -10.7 dB at tt and -9.06 dB at ff. The couplings came from the array's routing, which was
+mended (Drawn core above). On the mended core the units agree within 0.043%, and the model bench at tt
+gives SNDR 70.68 dB, spur_rise 14.81 dB and a screen margin of 12.37 dB: the nominal chip's largest
+test-mode spur is -85.1 dBFS and a 1% error on any unit gives at least -72.8 dBFS (``signoff sim`` of
+the model bench at tt_1v20_27c on commit 5f0c3d2 with the mended layout).
 
 Agreement with the transistors
 ..............................

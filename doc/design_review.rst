@@ -72,7 +72,10 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
        eight units.
      - medium
      - Test tone at 0.8 of full scale; spur_rise is the smallest rise over the eight single-unit cases.
-     - Model bench (not built yet; on the pending list).
+       The model showed two more limits, so the tester's tone lies near 10 kHz and the record holds
+       2^16 codes (design notes, Model), and the project row ``screen_margin`` holds the nominal chip's
+       test-mode spur clear of the bound that a 1% error exceeds.
+     - The model bench prints the eight rises and their minimum (spur_rise) and the screen margin.
    * - R8
      - Slewing was budgeted with the whole tail on one side; a folded cascode slews each side on half.
      - medium
@@ -98,7 +101,8 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - Tap recovery and the model's agreement rest on measured values that the plan did not route to the model.
      - low
      - The agreement run uses zero offsets, nominal caps and the reference as measured at the pins.
-     - ``model_agree`` row (model not built yet; on the pending list).
+     - ``model_agree`` row: mod_dc runs the model with the input and reference as measured in each
+       level's run.
    * - C1
      - The outer comparators are worse than the one at balance: at +-218.75 mV at ss_1v14_m40c two input
        gates sit near 0.49 V and the offset sigma may reach 11 mV, while a bench at balance shows 7 mV.
@@ -173,8 +177,13 @@ Nothing was simulated for that reading; the fixes below were.
    * - R19
      - model_agree cannot catch a broken parameter path, since an ideal model agrees within 0.03%.
      - medium
-     - Peak-agreement project rows and a low-gain test case come with the model.
-     - Open: the model is not built yet (signoff/pending).
+     - Peak-agreement project rows and a low-gain test case come with the model. The model then showed
+       that the held peaks at +-0.4 V move by less than 2% from ideal OTAs to 40 dB ones, so the peaks
+       do not catch a 40 dB OTA either. The parameter path is tested on its own instead: every block
+       figure, printed with a known value, must reach its model parameter.
+     - Project rows ``int1_peak_agree`` and ``int2_peak_agree`` (held peaks at the two levels with an
+       input); tests/model.test: ``path-1`` (parameter path) and ``lowgain-1`` and ``lowgain-2`` (a
+       recorded 30 dB case that an ideal model fails on the mean code).
    * - R20
      - The OTA outputs started at the supply and their common-mode fall in reset pulled vcmi, and the
        summing nodes tied to it, 190 mV down at tt; the first counted cycle opened with OTA1's input
