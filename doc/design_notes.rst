@@ -583,7 +583,7 @@ this. It was -10.7 dB at tt and -9.06 dB at ff. The couplings came from the arra
 mended (Drawn core above). On the mended core the units agree within 0.043%, and the model bench at tt
 gives SNDR 70.68 dB, spur_rise 14.81 dB and a screen margin of 12.37 dB: the nominal chip's largest
 test-mode spur is -85.1 dBFS and a 1% error on any unit gives at least -72.8 dBFS (``signoff sim`` of
-the model bench at tt_1v20_27c on commit 5f0c3d2 with the mended layout).
+the model bench at tt_1v20_27c on commit d99cbb9 with the mended layout).
 
 Agreement with the transistors
 ..............................
