@@ -561,8 +561,8 @@ counted in both terms.
 SNDR and the test-mode screen
 .............................
 
-At -6 dBFS the model gives 69.94, 70.19 and 68.95 dB at tt, ss and ff (``signoff sim`` of the model
-bench on commit 8e2f927 and later), against 66 dB and the 70 dB stretch. The extracted core's units
+On the first layout the model gave 69.94, 70.19 and 68.95 dB at -6 dBFS at tt, ss and ff (``signoff
+sim`` of the model bench on commits 8e2f927 to 6df3fe9), against 66 dB and the 70 dB stretch. The extracted core's units
 differ by up to 1.3% through their top-plate couplings (``tclsh scripts/unit_weights.tcl``), which DWA
 shapes out of band.
 

@@ -115,7 +115,10 @@ at one corner. `make loop8` runs the whole loop for eight cycles to measure its 
 draws the core into build/layout, `make layout-png` redraws doc/frontend_layout.png, and `make crossings`
 runs each block's shortest bench at the crossings of supply, temperature and passives (outside CI,
 doc/crossings.rst). `make flow` takes the DWA logic through the OpenROAD flow into build/flow and prints
-its worst slack and routing violations.
+its worst slack and routing violations. After a signoff run, `make plots` draws the datasheet's plots
+from the model bench's run at tt_1v20_27c and `make datasheet RUN="..."` writes its table of rows
+(gnuplot is needed for the plots). `tclsh scripts/unit_weights.tcl NETLIST` prints the DAC units of an
+extracted core with their wiring couplings.
 
 ## Layout of the tree
 
