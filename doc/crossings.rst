@@ -268,6 +268,95 @@ Misses
 The phase margins, start-up, comparator, phase generator, bootstrap and sampling network work at every
 crossing.
 
+OTA1 at the hot low-supply crossings
+------------------------------------
+
+We held phase 2 of the ota1 bench on the extracted core and read each OTA1 device's drain-source voltage
+against the PSP model's saturation voltage (vdss) at balance. The PMOS cascodes M10 and M11 leave
+saturation first. At ff_1v14_85c they have 128 mV above vdss (0.303 against 0.175 V), against 182 mV for
+the NMOS cascodes, while the top sources and the sinks sit within 13 mV of their own vdss (0.226 and
+0.241 V). At ss_1v14_85c the cascode margins are 166 and 205 mV. The PMOS stack hangs from vdd while the
+outputs stay at vcm, so at 1.14 V it has 120 mV less than at 1.26 V, and at 85 C the bias current and so
+every vdss is highest.
+
+We tried two reference devices, which move no device in the drawn core. M24 sets every current in OTA1,
+and a smaller one lowers every vdss. A wider vpc diode M29 raises the top sources' drains into triode and
+hands that headroom to the PMOS cascodes, at a cost in gain. The steps ran on the extracted netlist with
+the widths edited, at ff_1v14_85c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M24, M29
+     - ota1.swing_mv
+     - ota1.dc_gain_db
+   * - 15.6 um, 3 um (as drawn)
+     - 299.3
+     - 58.08
+   * - 12.48 um, 3 um
+     - 333.0
+     - 59.16
+   * - 10.92 um, 3 um
+     - 354.2
+     - 59.67
+   * - 10.92 um, 3.6 um
+     - 388.0
+     - 57.94
+   * - 10.92 um, 4.2 um
+     - 412.2
+     - 56.40
+
+With M24 at 10.92 um and M29 at 4.2 um in the schematic and the rebuilt layout (DRC, LVS, lock and
+extraction of signoff/frontend.toml passed), the crossings came from ``signoff sim signoff/datsam.toml
+ota1 --corner ff_1v26_85c --at vdd=1.14`` and ``--corner ss_1v14_m40c --at temp=85``, the corners from
+``signoff sim signoff/datsam.toml ota1 noise int1_settle --corner tt_1v20_27c,ss_1v14_m40c,ff_1v26_85c``.
+The tail current at ff_1v14_85c falls from 320 to 237 uA, and the top sources sit about 40 mV inside
+triode there (0.163 against 0.206 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_1v14_85c
+     - ss_1v14_85c
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+   * - ota1.swing_mv
+     - 412.2 (299.3)
+     - 460.3 (352.9)
+     - 588.0 (497.9)
+     - 614.0 (551.6)
+     - 507.0 (405.3)
+   * - ota1.dc_gain_db
+     - 56.40 (58.08)
+     - 57.31 (59.26)
+     - 59.16 (61.85)
+     - 59.96 (62.91)
+     - 58.44 (60.42)
+   * - ota1.pm_deg, worse phase
+     - 75.03
+     - 76.94
+     - 76.28
+     - 76.05
+     - 74.58
+   * - ota1.cm_pm_deg, worse phase
+     - 101.8
+     - 97.16
+     - 98.36
+     - 97.90
+     - 100.9
+
+Figures as drawn are in parentheses. ota1.anchor_mv stays at or below 0.294 mV. The same change left
+int1_settle.settle_ns at 24.09 and 24.43 ns at tt_1v20_27c and ss_1v14_m40c (24.04 and 24.48 ns as drawn)
+and gave noise.inband_uvrms of 42.39, 36.31 and 47.51 uV at tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c
+(42.98, 36.87 and 48.17 uV as drawn).
+
+The change was not kept, since it has not passed the full run of signoff/frontend.toml (its settling row
+at three corners and its fault), and the settling run at ff_1v26_85c was stopped before its end. One
+settling run on the extracted core takes about 21 min. The gain also falls by 2 to 3 dB and misses its
+58 dB design target at both crossings (the row asks 55 dB).
+
 First run
 ---------
 
