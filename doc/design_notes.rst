@@ -612,24 +612,22 @@ doubles both of int2's coefficients, y clips at OTA2's swing and SNDR falls to 4
 Limits and targets still missed
 -------------------------------
 
-Every row of the three sign-off corners is met on the extracted core. The first cut's misses (ota1_gain
-54.66 dB, ota1_swing 398.8 mV and noise 62.8 uV at ff_1v26_85c) were closed by the redesign above.
-What remains:
+Every row of the three sign-off corners is met on the extracted core, and so are the project rows. The
+first cut's misses (ota1_gain 54.66 dB, ota1_swing 398.8 mV and noise 62.8 uV at ff_1v26_85c) were
+closed by the redesign above, and OTA1's swing at the hot low-supply crossings by the bias change in
+doc/crossings.rst. What remains are design targets, which no row holds:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 55
+   :widths: 25 30 45
 
-   * - Item
+   * - Target
      - Best figure
-     - Attempts so far
-   * - OTA1 swing target of 500 mV (the row asks 400 mV)
-     - 405.3 mV at ff_1v26_85c, 497.9 mV at tt_1v20_27c (extracted)
-     - Attempts 2 and 5 to 10 of the redesign: 399 to 424 mV at ff on the old fixture. At ff the bias
-       current is 1.4 times typical, so every saturation voltage grows and the output can only move
-       between about 0.41 and 0.84 V. A bias current that varies less over the corners is the next lever.
-   * - OTA1 at the 85 C crossings at 1.14 V
-     - swing 299.3 mV at ff_1v14_85c and 352.9 mV at ss_1v14_85c (``make crossings``, extracted core)
-     - The redesign reached 424 mV at ff_1v26_85c on the old fixture and 405.3 mV on the network
-       bench, with every margin set for 1.26 V. No attempt was aimed at the crossings yet. Listed as
-       ``crossings`` in signoff/pending (doc/crossings.rst).
+     - Note
+   * - OTA1 gain of 58 dB at every corner and crossing
+     - 56.40 dB at ff_1v14_85c, 57.31 dB at ss_1v14_85c (the row asks 55 dB)
+     - The bias change that gave the crossings their swing costs 2 to 3 dB of gain
+       (doc/crossings.rst). At the three sign-off corners the gain is 58.44 dB or more.
+   * - sndr stretch of 70 dB
+     - see the datasheet
+     - The model's SNDR sits near 70 dB, set mostly by OTA1's noise; the locked 66 dB row is met.

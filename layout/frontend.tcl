@@ -11,8 +11,8 @@ load frontend -silent
 # Total width in um, length in um, fingers, as in xschem/ota1.sch (where w is the total over ng).
 array set ota {
     tail     {180 1 18}    pair     {120 0.25 12}  sink     {100 2 10}    casn     {50 0.5 5}
-    top      {110 1 11}    casp     {160 0.5 16}   refin    {15.6 1 2}    refn     {5.4 2 1}
-    refp     {10 1 1}      refc     {3 1 1}        follower {16 2 2}      boostin  {5 0.5 1}
+    top      {110 1 11}    casp     {160 0.5 16}   refin    {10.92 1 2}   refn     {5.4 2 1}
+    refp     {10 1 1}      refc     {4.2 1 1}      follower {16 2 2}      boostin  {5 0.5 1}
     boostn   {4.4 2 1}     boostp   {20 1 2}       cmfbc    {10 10}       cmfbs    {6 6}
     res      {0.5 144}     refdiode {4.8 2 1}      comp     {6.3 6.3}
 }

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vsp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ts}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 248 uA at tt, 169 uA at ss} 40 -70 0 0 0.2 0.2 {}
+T {tail, 18 times the current of M27} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ts}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=inp}
@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 1180 260 0 0 {name=l42 lab=vpc}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l43 lab=outn}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l44 lab=vdd}
 T {PMOS cascode, wide for swing} 1240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M24 l=1u w=15.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M24 l=1u w=10.92u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l46 lab=vbp}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l47 lab=vsn}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l48 lab=vdd}
-T {11 uA from the bias cell} 40 450 0 0 0.2 0.2 {}
+T {7.7 uA from the bias cell; every current in the cell follows it} 40 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M25 l=2u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l49 lab=vsn}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l50 lab=vsn}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 620 490 0 0 {name=l53 lab=vsp}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l54 lab=vsn}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l56 lab=vss}
-T {11 uA into M27} 640 450 0 0 0.2 0.2 {}
+T {into M27} 640 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=M27 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l58 lab=vsp}
@@ -114,13 +114,13 @@ C {devices/lab_pin.sym} 1220 490 0 0 {name=l61 lab=vpc}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l62 lab=vsn}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l64 lab=vss}
-T {11 uA into M29} 1240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=M29 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {into M29} 1240 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=M29 l=1u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 490 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l66 lab=vpc}
 C {devices/lab_pin.sym} 1520 550 0 0 {name=l67 lab=vpc}
 C {devices/lab_pin.sym} 1520 520 0 0 {name=l68 lab=vdd}
-T {top sources at their saturation voltage} 1540 450 0 0 0.2 0.2 {}
+T {top sources about 40 mV into triode, for the PMOS cascodes' headroom at 1.14 V} 1540 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M30 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l70 lab=vsn}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 920 1530 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 880 1560 0 0 {name=l100 lab=vsp}
 C {devices/lab_pin.sym} 920 1590 0 0 {name=l101 lab=btp}
 C {devices/lab_pin.sym} 920 1560 0 0 {name=l102 lab=vdd}
-T {booster tail, 27 uA at tt} 940 1490 0 0 0.2 0.2 {}
+T {booster tail, twice the current of M27} 940 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=M35 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l103 lab=btn}
 C {devices/lab_pin.sym} 1180 1560 0 0 {name=l104 lab=fn}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 320 1790 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 280 1820 0 0 {name=l116 lab=vsp}
 C {devices/lab_pin.sym} 320 1850 0 0 {name=l117 lab=btn}
 C {devices/lab_pin.sym} 320 1820 0 0 {name=l118 lab=vdd}
-T {booster tail, 27 uA at tt} 340 1750 0 0 0.2 0.2 {}
+T {booster tail, twice the current of M27} 340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l119 lab=outp}
 C {devices/lab_pin.sym} -20 2080 0 0 {name=l120 lab=p1}
