@@ -169,15 +169,15 @@ foreach level $levels {
     launch $level
 }
 
-# The model's block parameters at this corner come from their own decks while the levels run. A short
-# run has no model.
+# The model's block parameters at this corner come from their own decks while the levels run, without
+# the noise bench, since the agreement run has no noise. A short run has no model.
 set short [info exists env(DATSAM_MOD_DC_CYCLES)]
 set model_image [file join $env(SIGNOFF_DIR) model.vvp]
 set model_status 0
 if {!$short} {
     set model_status [catch {
         exec iverilog -g2012 -Wall -Wno-timescale -o $model_image [file join $root model datsam_model.sv] [file join $root rtl dwa.sv] 2>@1
-        lassign [loopmodel::measure [file join $env(SIGNOFF_DIR) blocks] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] measured sources
+        lassign [loopmodel::measure [file join $env(SIGNOFF_DIR) blocks] $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 0] measured sources
     } model_message]
 }
 while {$running > 0} {

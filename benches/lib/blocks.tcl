@@ -81,13 +81,14 @@ proc blocks::render {deck folder root header netlist} {
 }
 
 # JOBS
-# jobs is a dict from name to {deck post}; every deck runs at once, one single-thread ngspice each, then
-# each post script runs with SIGNOFF_DIR set to the job's folder. Returns a dict from name to the text
-# that the run and its post printed. A failed run or post is an error.
+# jobs is a dict from name to {deck post}; the decks run one after another, one single-thread ngspice
+# each, so that a command bench takes one core as signoff counts it, and then each post script runs with
+# SIGNOFF_DIR set to the job's folder. Returns a dict from name to the text that the run and its post
+# printed. A failed run or post is an error. The event loop keeps running while a deck runs, so the
+# caller's own jobs go on.
 proc blocks::run {jobs base root header netlist} {
     variable pending
     variable replies
-    set pending 0
     array unset replies
     dict for {name job} $jobs {
         lassign $job deck post
@@ -96,11 +97,11 @@ proc blocks::run {jobs base root header netlist} {
         set handle [open "|sh -c {cd [list $folder] && ngspice -b deck.sp > run.log 2>&1; echo exit \$?}" r]
         fconfigure $handle -blocking 0
         set replies($name) ""
+        set pending 1
         fileevent $handle readable [list blocks::finished $name $handle]
-        incr pending
-    }
-    while {$pending > 0} {
-        vwait blocks::pending
+        while {$pending > 0} {
+            vwait blocks::pending
+        }
     }
 
     set results [dict create]

@@ -300,9 +300,9 @@ proc loopmodel::histogram {codes} {
 # Runs the block decks and a deck of parts (ladder taps, reference at the pins, the capacitance of each
 # cmim geometry) through the corner's header and netlist, and returns {params sources area}: the model's
 # parameters without the run's own entries, a line for each naming where it came from, and unit 0's
-# area in um^2. Needs blocks.tcl. Each integrator settles with the time constant of its OTA's loop
+# area in um^2. With noisy 0 the noise bench is left out and the noise is zero. Needs blocks.tcl. Each integrator settles with the time constant of its OTA's loop
 # crossover in the integrating phase; int1_settle's slewing run would cost several times as much.
-proc loopmodel::measure {base root header netlist} {
+proc loopmodel::measure {base root header netlist {noisy 1}} {
     set netlist_text [blocks::text_of $netlist]
     set core [loopmodel::flatten $netlist_text frontend]
     set second [loopmodel::flatten "$netlist_text\n[blocks::text_of [file join $root spice int2.sp]]" int2]
@@ -334,8 +334,10 @@ proc loopmodel::measure {base root header netlist} {
         ota1 [list [file join $root benches ota1.sp] [list tclsh [file join $root benches ota_post.tcl]]] \
         ota2 [list [file join $root benches ota2.sp] [list tclsh [file join $root benches ota_post.tcl]]] \
         phasegen [list [file join $root benches phasegen.sp] ""] \
-        noise [list [file join $root benches noise.sp] [list tclsh [file join $root benches noise_post.tcl]]] \
         parts [list $parts ""]]
+    if {$noisy} {
+        dict set jobs noise [list [file join $root benches noise.sp] [list tclsh [file join $root benches noise_post.tcl]]]
+    }
     set out [blocks::run $jobs $base $root $header $netlist]
 
     # CAPACITORS
@@ -362,7 +364,7 @@ proc loopmodel::measure {base root header netlist} {
     set transfer_ns [blocks::figure [dict get $out phasegen] p2_ns]
     set crossover1 [blocks::figure [dict get $out ota1] transfer_crossover_hz]
     set crossover2 [blocks::figure [dict get $out ota2] transfer_crossover_hz]
-    set noise [blocks::figure [dict get $out noise] inband_uvrms]
+    set noise [expr {$noisy ? [blocks::figure [dict get $out noise] inband_uvrms] : 0.0}]
     set params [dict create \
         vref $vref \
         unit1 $unit1 unit2 $unit2 ci2 $ci2 \
@@ -386,7 +388,8 @@ proc loopmodel::measure {base root header netlist} {
         [format "tau2 %.3f ns: OTA2 crossover %.1f MHz in the integrating phase, ota2 bench" [dict get $params tau2_ns] [expr {1e-6 * $crossover2}]] \
         [format "transfer %.2f ns: phase 2's width, phasegen bench" $transfer_ns] \
         [format "thresholds %s mV: ladder taps, parts deck" [lmap t [dict get $params threshold] {format %.3f [expr {1e3 * $t}]}]] \
-        [format "noise sigma %.1f uV a sample: noise bench %.2f uVrms in band times sqrt(32)" [expr {1e6 * [dict get $params noise_sigma]}] $noise]]
+        [expr {$noisy ? [format "noise sigma %.1f uV a sample: noise bench %.2f uVrms in band times sqrt(32)" \
+            [expr {1e6 * [dict get $params noise_sigma]}] $noise] : "noise: none, the noise bench left out"}]]
     # The kit's mismatch figure holds for the unit's drawn area.
     set area {}
     foreach element $core {
