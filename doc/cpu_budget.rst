@@ -190,3 +190,20 @@ In the CI runs of commits 91ac4a4 and 8dae874 (``.ci/run`` in a fresh clone, nin
 the block benches on eight cores) every level job ran its 165 cycles without a stall, and the whole runs
 took 65 and 58 min, against the 35 min that CI should take. mod_dc's time-out is 120 min, so that a level that stalls late and
 runs again still finishes.
+
+Model and its block runs
+------------------------
+
+The model bench and mod_dc both take the model's parameters from block decks at their own corner
+(ota1, ota2, phasegen and a parts deck, and for the model bench the noise deck too). Alone, ota1 and
+ota2 take about 7 min of CPU each, noise about 5 min and int1_settle about 20 min, which is why the model
+times its integrators from the OTAs' loop crossover and not from int1_settle. The model's own
+conversions (Icarus, one cycle a step) take about 4 min a corner: twelve SNDR records of 16,896
+cycles and seventeen test-mode records of 66,048.
+
+The first CI run with the model (commit cde15e8) ran every block deck of a bench at once. With nine
+level jobs, three model benches and three mod_dc block sets, the machine held about 20 single-thread
+jobs on eight cores, the level jobs got 30% of a core, and after 36 min each had 10.7 min of CPU of the
+40 to 50 it needs. frontend's int1_settle runs timed out at 30 min. We stopped that run. The block decks
+of a bench now run one after another, mod_dc's agreement run leaves out the noise deck, and int1_settle,
+mod_dc and the model have time-outs of 90, 180 and 120 min.

@@ -26,53 +26,29 @@ Cf2 = 200 fF.
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` with an empty HOME in a fresh clone, 2026-12-21, commit
-46e5886, 74 min on eight cores, with a crossings run sharing the machine for its first 40 min). It ended
-SIGNOFF OPEN for signoff/datsam.toml, with every failed row on the pending list, and SIGNOFF PASS for
-signoff/frontend.toml. Every bench that holds the drawn core (ota1, ota2, noise, int1_settle, mod_dc)
-simulated its extraction; signoff's row lines say "on the schematic" for kind models, and its notes list
-the cells that stayed schematic. Phase margins are the worse of the two held phases.
+doc/datasheet.md holds every row of the specification with its limit, its figure at each corner, its
+source (model, schematic or extracted) and the run that made it, with the plots, the operating
+conditions and the tester's procedure for the test mode. signoff/pending is empty: every row is
+expected to be met.
 
-| Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Status | Source |
-|---|---|---|---|---|---|---|
-| ota1.dc_gain_db | at least 55 | 61.85 | 62.91 | 60.42 | met | extracted |
-| ota1.pm_deg | at least 60 | 76.2 | 76.1 | 74.6 | met | extracted |
-| ota1.cm_pm_deg | at least 45 | 95.7 | 96.6 | 100.6 | met | extracted |
-| ota1.swing_mv | at least 400 | 497.9 | 551.6 | 405.3 | met | extracted |
-| ota2.pm_deg | at least 60 | 81.2 | 82.3 | 80.3 | met | schematic OTA2 beside the extracted core |
-| ota2.cm_pm_deg | at least 45 | 96.9 | 91.8 | 99.2 | met | as above |
-| ota2.swing_mv | at least 400 | 637.7 | 694.3 | 532.0 | met | as above |
-| int1_settle.settle_ns | at most 40 (30 stretch) | 24.04 | 24.48 | 23.90 | met | extracted |
-| core_settle (signoff/frontend.toml) | at most 40 (30 stretch) | 24.04 | 24.48 | 23.90 | met | extracted |
-| noise.inband_uvrms (estimate from .noise and kT/C) | at most 60 | 42.98 | 36.87 | 48.17 | met | extracted |
-| comp.offset_mv, sigma of 40 samples at +218.75 mV | at most 10 | 5.02 | 5.43 | | met | schematic |
-| comp_low.offset_mv, sigma of 40 samples at -218.75 mV (project row) | at most 10 | 5.46 | 5.74 | | met | schematic |
-| bias.startup_us, later of the two cells | at most 10 | 0 | 0 | 0 | met | schematic |
-| bias.vcmi_mv (project row) | 150 to 400 | 244.9 | 184.8 | 309.4 | met | schematic |
-| sample.residue_pct (project row) | at most 0.01 | 0.0031 | 0.0035 | 0.0026 | met | schematic |
-| unit_match.spread_ratio, mean of 8 samples (project row) | 0.5 to 2 | 0.947 | | | met | schematic |
-| logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | met | RTL in Icarus |
-| mod_dc.gain_error_pct | at most 2 | 0.183 | | | met | extracted core in the whole loop |
-| mod_dc.code_error_pct | at most 2 | 0.073 | 0.098 | 0.067 | met | as above |
-| mod_dc.int1_peak_mv | at most 400 | 251.4 | 262.1 | 253.5 | met | as above |
-| mod_dc.int2_peak_mv | at most 400 | 326.4 | 350.1 | 319.6 | met | as above |
-| mod_dc.power_mw | at most 2.6 | 1.198 | | | met | as above |
-| mod_dc.incm_error_mv (project row) | at most 10 | 2.12 | 2.35 | 2.57 | met | as above |
-| frontend DRC, LVS | clean, match | clean, match | | | met | layout |
+The last CI run that finished whole was that of commit 46e5886 (74 min on eight cores, SIGNOFF OPEN
+for signoff/datsam.toml with only the model and the flow pending, SIGNOFF PASS for
+signoff/frontend.toml). Since then the model, the flow, the mended unit array and the OTA1 bias change
+came in. The first CI run with them (commit cde15e8) was stopped after 36 min, because the model's
+block decks ran all at once beside the level jobs and starved them (doc/cpu_budget.rst). The figures of
+the new parts come from single runs, named where they are given:
 
-The comparator columns give the tt_1v20_27c and ss_1v14_m40c mismatch runs. Two project rows added
-after that run hold OTA2's swing at the 85 C crossings with 1.14 V (476.9 and 510.4 mV in
-`make crossings`).
-
-The whole modulator converts on transistors at every corner: in each of the three level jobs (-0.4, 0
-and +0.4 V differential) it runs 16 reset cycles, 16 settle-in cycles and 128 counted cycles. At
-tt_1v20_27c the mean codes were 0.789, 4.000 and 7.211 against 0.795, 4.000 and 7.205 for a reference
-of 0.4992 V at the pins (corrected by x1's change over the window: 0.795, 3.999 and 7.203).
-
-The crossings of supply, temperature and passives (doc/crossings.rst) leave one case open: OTA1's swing
-at 85 C with 1.14 V (299.3 mV fast, 352.9 mV slow). Figures that need long records (SNDR, the test-mode
-spur) will come from the real-number model, which is not built yet. The rows that are not met, and the
-parts not built, are listed in signoff/pending, which CI prints.
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| model.sndr_db at -6 dBFS | at least 66 (70 stretch) | 70.68 (tt) | model bench, d99cbb9 |
+| model.spur_rise_db | at least 10 | 14.81 (tt) | model bench, d99cbb9 |
+| model.screen_margin_db (project row) | at least 6 | 12.37 (tt) | model bench, d99cbb9 |
+| mod_dc.model_agree_pct | at most 0.5 | 0.098 (tt) | mod_dc on the tree of 8e2f927 (first unit array), the agreement recomputed from its waveforms by the code of efe77b3 |
+| mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.12, 4.81 (tt) | as above |
+| flow.setup_slack_ns, hold_slack_ns, route_violations | at least 0, at least 0, 0 | 4.567, 0.157, 0 | make flow, e5f3367 |
+| logic.failures, unknown_outputs | 0, 0 | 0, 0 | logic bench with the model, 69485bd |
+| ota1.swing_mv at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C (project rows) | at least 400 | 412.2, 460.3 | ota1 bench with the bias change (doc/crossings.rst) |
+| unit spread of the drawn DAC | | 0.043% | scripts/unit_weights.tcl on the mended core |
 
 The drawn core is shown below (doc/frontend_layout.png, made by `make layout-png`).
 

@@ -60,10 +60,26 @@ whose parameters come from block simulations at the same corner (OTA gain, swing
 ladder taps, the in-band noise estimate, and the unit capacitors of the extracted core with their
 wiring couplings). "Extracted" means a bench that simulates the extraction of the drawn core.
 
+Key figures of the model at the typical corner on the mended unit array (``signoff sim signoff/datsam.toml
+model --corner tt_1v20_27c`` on commit d99cbb9, before the OTA1 bias change of commit cde15e8):
+
+| Figure | tt_1v20_27c |
+|---|---|
+| SNDR at -6 dBFS near 30 kHz, 2^14 codes | 70.68 dB |
+| Peak SNDR (-1 dBFS) | 74.3 dB |
+| spur_rise, smallest of the eight single-unit cases | 14.81 dB |
+| Test-mode spur of a chip with no unit off | -85.1 dBFS |
+| Smallest test-mode spur with one unit 1% off | -72.8 dBFS |
+
+The table of every row below is written by `make datasheet` from a CI run's values and names that run.
+
 <!-- rows begin -->
 <!-- rows end -->
 
 ## Plots
+
+The four plots of the model and the loop gain come from the model bench's run at the typical corner
+on commit d99cbb9 (`make plots PLOT_RUN=...` on that run's folder), the layout from `make layout-png`.
 
 The output spectrum at -6 dBFS (model, typical corner):
 
@@ -98,7 +114,15 @@ longer shaped and shows as harmonics of the input. A tester screens the DAC as f
 2. Hold tmode high, release rst_n and discard the first 512 codes.
 3. Take the largest in-band spur (to 156.25 kHz, the tone's own bins excluded) of the record.
 
+4. Pass the chip if that spur lies below -79 dBFS.
+
 The tone is large so that units 0 and 7, which toggle only near the peaks, still carry the signal,
 and it is low so that a unit error's harmonics up to the 15th fall in the band while the quantizer's
 own harmonics stay under the noise shaping. The long record lowers the noise in a bin, so that a
 spur stands clear of it.
+
+The bound lies 6 dB under the smallest spur that one unit 1% off gives in the model (-72.8 dBFS, unit
+7) and 6 dB over the spur of a chip with no unit off (-85.1 dBFS), both at the typical corner with
+comparator offsets drawn at the 10 mV limit and unit errors at the kit's sigma. A unit 1% off is
+screened with a margin of 6 dB on either side. The units' own spread in the drawn core is 0.043%
+(`tclsh scripts/unit_weights.tcl` on the extraction), well under the kit's random sigma of 0.11%.
