@@ -49,6 +49,7 @@ the new parts come from single runs, named where they are given:
 | logic.failures, unknown_outputs | 0, 0 | 0, 0 | logic bench with the model, 69485bd |
 | ota1.swing_mv at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C (project rows) | at least 400 | 412.2, 460.3 | ota1 bench with the bias change (doc/crossings.rst) |
 | unit spread of the drawn DAC | | 0.043% | scripts/unit_weights.tcl on the mended core |
+| core_settle (signoff/frontend.toml: DRC, LVS, pex, layout fault) | at most 40 (30 stretch) | 24.11, 24.38, 23.90 (tt, ss, ff) | CI run of bd801b1, SIGNOFF PASS for frontend |
 
 The drawn core is shown below (doc/frontend_layout.png, made by `make layout-png`).
 
