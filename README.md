@@ -35,14 +35,15 @@ The last CI run that finished whole was that of commit 46e5886 (74 min on eight 
 for signoff/datsam.toml with only the model and the flow pending, SIGNOFF PASS for
 signoff/frontend.toml). Since then the model, the flow, the mended unit array and the OTA1 bias change
 came in. The first CI run with them (commit cde15e8) was stopped after 36 min, because the model's
-block decks ran all at once beside the level jobs and starved them (doc/cpu_budget.rst). The figures of
-the new parts come from single runs, named where they are given:
+block decks ran all at once beside the level jobs and starved them (doc/cpu_budget.rst). The CI run of
+commit bd801b1 had not finished as a whole when this was written. The figures of the new parts come
+from its finished benches and from single runs, named where they are given:
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| model.sndr_db at -6 dBFS | at least 66 (70 stretch) | 70.68 (tt) | model bench, d99cbb9 |
-| model.spur_rise_db | at least 10 | 14.81 (tt) | model bench, d99cbb9 |
-| model.screen_margin_db (project row) | at least 6 | 12.37 (tt) | model bench, d99cbb9 |
+| model.sndr_db at -6 dBFS | at least 66 (70 stretch) | 70.24, 70.38, 69.02 (tt, ss, ff) | model benches of the CI run of bd801b1 |
+| model.spur_rise_db | at least 10 | 14.83, 17.07, 15.13 | as above |
+| model.screen_margin_db (project row) | at least 6 | 12.30, 12.90, 12.13 | as above |
 | mod_dc.model_agree_pct | at most 0.5 | 0.098 (tt) | mod_dc on the tree of 8e2f927 (first unit array), the agreement recomputed from its waveforms by the code of efe77b3 |
 | mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.12, 4.81 (tt) | as above |
 | flow.setup_slack_ns, hold_slack_ns, route_violations | at least 0, at least 0, 0 | 4.567, 0.157, 0 | make flow, e5f3367 |

@@ -60,16 +60,16 @@ whose parameters come from block simulations at the same corner (OTA gain, swing
 ladder taps, the in-band noise estimate, and the unit capacitors of the extracted core with their
 wiring couplings). "Extracted" means a bench that simulates the extraction of the drawn core.
 
-Key figures of the model at the typical corner on the mended unit array (``signoff sim signoff/datsam.toml
-model --corner tt_1v20_27c`` on commit d99cbb9, before the OTA1 bias change of commit cde15e8):
+Key figures of the model on the final tree, from the model bench of the CI run of commit bd801b1 (that
+run had not finished as a whole when this page was written; its model benches had):
 
-| Figure | tt_1v20_27c |
-|---|---|
-| SNDR at -6 dBFS near 30 kHz, 2^14 codes | 70.68 dB |
-| Peak SNDR (-1 dBFS) | 74.3 dB |
-| spur_rise, smallest of the eight single-unit cases | 14.81 dB |
-| Test-mode spur of a chip with no unit off | -85.1 dBFS |
-| Smallest test-mode spur with one unit 1% off | -72.8 dBFS |
+| Figure | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c |
+|---|---|---|---|
+| SNDR at -6 dBFS near 30 kHz, 2^14 codes (at least 66, 70 stretch) | 70.24 dB | 70.38 dB | 69.02 dB |
+| spur_rise, smallest of the eight single-unit cases (at least 10) | 14.83 dB | 17.07 dB | 15.13 dB |
+| Screen margin (project row, at least 6) | 12.30 dB | 12.90 dB | 12.13 dB |
+| Test-mode spur of a chip with no unit off | -85.1 dBFS | -85.7 dBFS | -84.6 dBFS |
+| Smallest test-mode spur with one unit 1% off | -72.7 dBFS | -72.8 dBFS | -72.5 dBFS |
 
 The table of every row below is written by `make datasheet` from a CI run's values and names that run.
 
@@ -79,7 +79,8 @@ The table of every row below is written by `make datasheet` from a CI run's valu
 ## Plots
 
 The four plots of the model and the loop gain come from the model bench's run at the typical corner
-on commit d99cbb9 (`make plots PLOT_RUN=...` on that run's folder), the layout from `make layout-png`.
+in the CI run of commit bd801b1 (`make plots PLOT_RUN=...` on that run's folder), the layout from
+`make layout-png`.
 
 The output spectrum at -6 dBFS (model, typical corner):
 
@@ -121,8 +122,7 @@ and it is low so that a unit error's harmonics up to the 15th fall in the band w
 own harmonics stay under the noise shaping. The long record lowers the noise in a bin, so that a
 spur stands clear of it.
 
-The bound lies 6 dB under the smallest spur that one unit 1% off gives in the model (-72.8 dBFS, unit
-7) and 6 dB over the spur of a chip with no unit off (-85.1 dBFS), both at the typical corner with
-comparator offsets drawn at the 10 mV limit and unit errors at the kit's sigma. A unit 1% off is
-screened with a margin of 6 dB on either side. The units' own spread in the drawn core is 0.043%
+The bound lies at least 6.5 dB under the smallest spur that one unit 1% off gives in the model
+(-72.5 dBFS at ff_1v26_85c) and at least 5.6 dB over the spur of a chip with no unit off (-84.6 dBFS at
+ff_1v26_85c), with comparator offsets drawn at the 10 mV limit and unit errors at the kit's sigma. The units' own spread in the drawn core is 0.043%
 (`tclsh scripts/unit_weights.tcl` on the extraction), well under the kit's random sigma of 0.11%.
