@@ -629,5 +629,6 @@ doc/crossings.rst. What remains are design targets, which no row holds:
      - The bias change that gave the crossings their swing costs 2 to 3 dB of gain
        (doc/crossings.rst). At the three sign-off corners the gain is 58.44 dB or more.
    * - sndr stretch of 70 dB
-     - see the datasheet
-     - The model's SNDR sits near 70 dB, set mostly by OTA1's noise; the locked 66 dB row is met.
+     - 69.02 dB at ff_1v26_85c (70.24 and 70.38 dB at tt and ss), model benches of the CI run of bd801b1
+     - The in-band noise (47.5 uV at ff against the ideal loop's 27.5 uV of quantization noise) sets it;
+       the locked 66 dB row is met.
