@@ -97,6 +97,19 @@ proc toml::key {} {
     return $name
 }
 
+# One "key = value", for a line and for an inline table alike.
+proc toml::pair {} {
+    variable pos
+    set name [key]
+    skip_space
+    if {[here] ne "="} {
+        fail "expected = after $name"
+    }
+    incr pos
+    skip_space
+    return [list $name [value]]
+}
+
 proc toml::document {} {
     variable text
     variable pos
@@ -132,14 +145,7 @@ proc toml::document {} {
             lappend tables $name
             lappend sections [list table $name {}]
         } else {
-            set name [key]
-            skip_space
-            if {[here] ne "="} {
-                fail "expected = after $name"
-            }
-            incr pos
-            skip_space
-            set value [value]
+            lassign [pair] name value
             lassign [lindex $sections end] kind section entries
             if {[dict exists $entries $name]} {
                 fail "key $name appears twice"
@@ -266,17 +272,11 @@ proc toml::inline_table {} {
     }
     while 1 {
         skip_space
-        set name [key]
-        skip_space
-        if {[here] ne "="} {
-            fail "expected = after $name"
-        }
-        incr pos
-        skip_space
+        lassign [pair] name value
         if {[dict exists $entries $name]} {
             fail "key $name appears twice"
         }
-        dict set entries $name [value]
+        dict set entries $name $value
         skip_space
         if {[here] eq "\}"} {
             incr pos
