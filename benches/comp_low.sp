@@ -33,7 +33,7 @@ xw7 th7 0 cparasitic c=5f
 * trip point to 156 uV within +-40 mV, so the midpoint is within 78 uV.
 * Every transient caps its step at 50 ps, because a run can otherwise stop
 * with a timestep too small at the clock edge in a few mismatch samples.
-save v(th0) v(vdd) v(clk) v(xq.t23) v(xq.t9)
+save v(th0) v(vdd)
 let threshold = -0.21875
 let low = -0.04
 let high = 0.04
@@ -75,15 +75,10 @@ if high > 0.0399
   let decided = 0
 end
 
-* TAP RECOVERY
-* One whole period at the trip point, where regeneration is slowest.
+* OFFSET
+* comp follows the taps over one period after its decision; the ladder is the same at this end, so this
+* bench stops at the trip point.
 if decided > 0
-  let y = threshold + (low + high) / 2
-  alter vyp dc = 0.6 + y/2
-  alter vyn dc = 0.6 - y/2
-  tran 0.2n 101n 0 0.05n
-  wrdata comp_taps.txt v(clk) v(xq.t23) v(xq.t9)
-  setplot const
   let offset_mv = 500 * (low + high)
   print offset_mv
 else

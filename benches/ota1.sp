@@ -3,7 +3,8 @@ DATSAM ota1 in the first integrator's own network
 .include $ROOT/benches/lib/network.sp
 
 .control
-set stage = 1
+set stages = 1
 .endc
+.include $ROOT/benches/lib/network_tran.sp
 .include $ROOT/benches/lib/ota_loop.sp
 .end

@@ -3,7 +3,8 @@ DATSAM ota2 in the second integrator's own network
 .include $ROOT/benches/lib/network.sp
 
 .control
-set stage = 2
+set stages = 2
 .endc
+.include $ROOT/benches/lib/network_tran.sp
 .include $ROOT/benches/lib/ota_loop.sp
 .end

@@ -5,12 +5,25 @@ set directory $env(SIGNOFF_DIR)
 set anchored 5
 
 set status [catch {
-    set rows [ota::read_wrdata [file join $directory ota_dc.dat] 2]
+    # The stage is the argument, or else the one whose records the run wrote.
+    if {$argc > 0} {
+        set stage [lindex $argv 0]
+    } else {
+        set found [lmap path [glob -nocomplain -directory $directory ota*_dc.dat] {file tail $path}]
+        if {[llength $found] != 1} {
+            error "ota: expected the records of one stage in $directory, found [llength $found]: $found"
+        }
+        regexp {^ota(.*)_dc\.dat$} [lindex $found 0] -> stage
+    }
+    if {$stage ni {1 2}} {
+        error "ota: no stage '$stage'; it is 1 or 2"
+    }
+    set rows [ota::read_wrdata [file join $directory ota${stage}_dc.dat] 2]
     lassign [ota::gain_swing [ota::sweep_levels $rows]] gain swing
     set pairs {}
     foreach phase {1 2} {
         set record {}
-        foreach row [ota::read_wrdata [file join $directory ota_anchor_$phase.dat] 2] {
+        foreach row [ota::read_wrdata [file join $directory ota${stage}_anchor_$phase.dat] 2] {
             lappend record [lrange $row 1 2]
         }
         lappend pairs {*}$record

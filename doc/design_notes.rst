@@ -155,7 +155,7 @@ Blocks
        0.9 in phase 1) gives 57.1 to 57.3 dB, within 1 dB of the sweep.
      - The network and the sweep stay, since they measure the OTA where it works. The gain and swing
        targets of the redesign (58 dB, 500 mV) are held on this bench. Both benches share
-       benches/lib/network.sp and benches/lib/ota_loop.sp with the noise bench.
+       benches/lib/network.sp and its transient, benches/lib/network_tran.sp, with the noise bench.
    * - Sample bench: 3.4% residue.
      - It read the plate during the p1 edge, where the top switch's charge injection kicks it.
      - The residue is read 1 ns before the edge: 0.004% at tt.
@@ -527,7 +527,9 @@ code when phase 2 falls.
 
 The model bench (benches/model.tcl) and mod_dc take its parameters from block runs at their own corner,
 through signoff's header and netlist (benches/lib/blocks.tcl writes the decks, benches/lib/loop_model.tcl
-reads the figures).
+reads the figures). The ota1, ota2 and noise benches each start the same network from power-up; the
+block run holds their analyses in one deck (benches/lib/model_blocks.sp), so the network's transient
+runs once a corner, and the benches' own post steps read its records.
 
 .. list-table::
    :header-rows: 1
@@ -536,9 +538,9 @@ reads the figures).
    * - Parameter
      - Source
    * - OTA gain and linear swing
-     - ota1 and ota2 benches (dc_gain_db, swing_mv)
+     - the ota1 and ota2 benches' analyses (dc_gain_db, swing_mv)
    * - OTA time constant
-     - 1/(2 pi f) of the loop crossover in the integrating phase, printed by the same benches
+     - 1/(2 pi f) of the loop crossover in the integrating phase, printed by the same analyses
    * - Phase 2 width
      - phasegen bench (p2_ns)
    * - Thresholds and reference
@@ -548,7 +550,7 @@ reads the figures).
        bottom plate, less that to the other side's, over Cf1 (or Cf2), with each cmim geometry's
        capacitance from the parts deck
    * - Noise
-     - noise bench, as a Gaussian at the input with sigma = inband sqrt(OSR)
+     - the noise bench's analysis, as a Gaussian at the input with sigma = inband sqrt(OSR)
    * - Comparator offsets and unit errors (model bench only)
      - seeded draws at the 10 mV limit and at the kit's 1%/sqrt(area)
 

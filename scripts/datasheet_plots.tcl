@@ -27,8 +27,8 @@ plot spectrum [file join $out test_mode.png] "One unit 1% off, 0.8 FS tone near 
     [file join $run test_mode.codes] "test mode" [file join $run dwa_mode.codes] "DWA"
 
 # OTA1 LOOP GAIN
-# The ota1 block run of the same model run, phase 1 (largest feedback factor), extracted core.
-if {[catch {ota::read_wrdata [file join $run blocks ota1 ota_loop_1.dat] 2} rows]} {
+# The OTA1 analysis of the network block run of the same model run, phase 1 (largest feedback factor), extracted core.
+if {[catch {ota::read_wrdata [file join $run blocks network ota1_loop_1.dat] 2} rows]} {
     puts stderr "datasheet_plots: $rows"
     exit 1
 }

@@ -159,13 +159,47 @@ test render-3 {a netlist without the core fails} -body {
     blocks::extracted_core ".subckt bias a\n.ends\n"
 } -returnCodes error -result {blocks: the netlist holds no frontend}
 
+# BLOCK RUNS
+# A real ngspice run of a deck that prints one figure, read by two posts: each result holds the run's
+# text and its own post's, and a failing post fails the whole.
+proc post_script {folder name line code} {
+    return [list tclsh [write_file [file join $folder $name.tcl] \
+        "puts \"$line \[file tail \$env(SIGNOFF_DIR)\]\"\nexit $code\n"]]
+}
+test run-1 {one run, two posts, and a job without posts} -body {
+    set folder [makeDirectory blockrun1]
+    set deck [write_file [file join $folder deck.sp] "Title\nr1 a 0 1k\nv1 a 0 2\n.control\nop\nprint v(a)\n.endc\n.end\n"]
+    set netlist [write_file [file join $folder cells.spice] ".subckt frontend a\nX1 a 0 cap_cmim w=1u l=1u\n.ends\n"]
+    set header [write_file [file join $folder header.spice] "* no models\n"]
+    set out [blocks::run [dict create \
+        both [list $deck [dict create first [post_script $folder p1 "gain_db = 10" 0] second [post_script $folder p2 "gain_db = 20" 0]]] \
+        plain [list $deck {}]] [file join $folder out] $folder $header $netlist]
+    list [lsort [dict keys $out]] [blocks::figure [dict get $out first] {v\(a\)}] \
+        [blocks::figure [dict get $out first] gain_db] [blocks::figure [dict get $out second] gain_db] \
+        [regexp {gain_db = 10 both} [dict get $out first]] [regexp {gain_db} [dict get $out plain]]
+} -result {{first plain second} 2.000000e+00 10 20 1 0}
+
+test run-2 {a failing post fails the run and names its result} -body {
+    set folder [makeDirectory blockrun2]
+    set deck [write_file [file join $folder deck.sp] "Title\nr1 a 0 1k\nv1 a 0 2\n.control\nop\nprint v(a)\n.endc\n.end\n"]
+    set netlist [write_file [file join $folder cells.spice] ".subckt frontend a\nX1 a 0 cap_cmim w=1u l=1u\n.ends\n"]
+    set header [write_file [file join $folder header.spice] "* no models\n"]
+    blocks::run [dict create both [list $deck [dict create first [post_script $folder p1 "gain_db = 10" 0] \
+        second [post_script $folder p3 "broken" 1]]]] [file join $folder out] $folder $header $netlist
+} -returnCodes error -match glob -result {blocks: second: tclsh */p3.tcl failed: broken both*}
+
 # PARAMETER PATH
 # The block runs are replaced by printed text with known figures, so every parameter can be traced
 # from what a block prints to what the model reads.
 proc fake_blocks {jobs base root header netlist} {
-    foreach name {ota1 ota2 noise phasegen parts} {
+    foreach name {network phasegen parts} {
         if {![dict exists $jobs $name]} {
             error "no $name job"
+        }
+    }
+    foreach name {ota1 ota2 noise} {
+        if {![dict exists [lindex [dict get $jobs network] 1] $name]} {
+            error "no $name post on the network run"
         }
     }
     set parts "v(vrefp) = 8.49e-01\nv(vrefn) = 3.51e-01\n"
@@ -177,8 +211,8 @@ proc fake_blocks {jobs base root header netlist} {
         append parts "cmim$k = $value\n"
     }
     return [dict create \
-        ota1 "pm_deg = 76\ntransfer_crossover_hz = 1.0e8\npm_deg = 85\ndc_gain_db = 60.00\nswing_mv = 500.0\n" \
-        ota2 "transfer_crossover_hz = 2.0e7\ndc_gain_db = 40.00\nswing_mv = 640.0\n" \
+        ota1 "pm_deg = 76\ntransfer_crossover1_hz = 1.0e8\ntransfer_crossover2_hz = 2.0e7\npm_deg = 85\ndc_gain_db = 60.00\nswing_mv = 500.0\n" \
+        ota2 "transfer_crossover1_hz = 1.0e8\ntransfer_crossover2_hz = 2.0e7\ndc_gain_db = 40.00\nswing_mv = 640.0\n" \
         noise "inband_uvrms = 50.00\n" \
         phasegen "gap_ns = 1.5\np1_ns = 46.0\np2_ns = 46.5\n" \
         parts $parts]

@@ -81,17 +81,18 @@ proc blocks::render {deck folder root header netlist} {
 }
 
 # JOBS
-# jobs is a dict from name to {deck post}; the decks run one after another, one single-thread ngspice
-# each, so that a command bench takes one core as signoff counts it, and then each post script runs with
-# SIGNOFF_DIR set to the job's folder. Returns a dict from name to the text that the run and its post
-# printed. A failed run or post is an error. The event loop keeps running while a deck runs, so the
-# caller's own jobs go on.
+# jobs is a dict from name to {deck posts}; the decks run one after another, one single-thread ngspice
+# each, so that a command bench takes one core as signoff counts it. posts is a dict from a result's
+# name to a post script, each run with SIGNOFF_DIR set to the job's folder, so that one run can give
+# several results; a job without posts gives one result under its own name. Returns a dict from result
+# name to the text that the run and that post printed. A failed run or post is an error. The event loop
+# keeps running while a deck runs, so the caller's own jobs go on.
 proc blocks::run {jobs base root header netlist} {
     variable pending
     variable replies
     array unset replies
     dict for {name job} $jobs {
-        lassign $job deck post
+        lassign $job deck
         set folder [file join $base $name]
         blocks::render $deck $folder $root $header $netlist
         set handle [open "|sh -c {cd [list $folder] && ngspice -b deck.sp > run.log 2>&1; echo exit \$?}" r]
@@ -107,7 +108,7 @@ proc blocks::run {jobs base root header netlist} {
     set results [dict create]
     set failures {}
     dict for {name job} $jobs {
-        lassign $job deck post
+        lassign $job deck posts
         set folder [file join $base $name]
         set log [blocks::text_of [file join $folder run.log]]
         if {[string trim $replies($name)] ne "exit 0"
@@ -115,19 +116,21 @@ proc blocks::run {jobs base root header netlist} {
             lappend failures "$name: ngspice [string trim $replies($name)] [expr {[info exists line] ? $line : ""}] (see $folder/run.log)"
             continue
         }
-        set output $log
-        if {$post ne ""} {
+        if {[dict size $posts] == 0} {
+            dict set results $name $log
+            continue
+        }
+        dict for {result post} $posts {
             set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
             set ::env(SIGNOFF_DIR) $folder
             set status [catch {exec {*}$post 2>@1} printed]
             set ::env(SIGNOFF_DIR) $saved
             if {$status} {
-                lappend failures "$name: $post failed: $printed"
+                lappend failures "$result: $post failed: $printed"
                 continue
             }
-            append output \n $printed
+            dict set results $result "$log\n$printed"
         }
-        dict set results $name $output
     }
     if {[llength $failures]} {
         error "blocks: [join $failures "\n"]"

@@ -297,11 +297,13 @@ proc loopmodel::histogram {codes} {
 }
 
 # BLOCK PARAMETERS AT ONE CORNER
-# Runs the block decks and a deck of parts (ladder taps, reference at the pins, the capacitance of each
+# Runs the block decks (the network of the ota1, ota2 and noise benches once, with all three benches'
+# analyses, and phasegen) and a deck of parts (ladder taps, reference at the pins, the capacitance of each
 # cmim geometry) through the corner's header and netlist, and returns {params sources area}: the model's
-# parameters without the run's own entries, a line for each naming where it came from, and unit 0's
-# area in um^2. With noisy 0 the noise bench is left out and the noise is zero. Needs blocks.tcl. Each integrator settles with the time constant of its OTA's loop
-# crossover in the integrating phase; int1_settle's slewing run would cost several times as much.
+# parameters without the run's own entries, a line for each naming where it came from, and unit 0's area
+# in um^2. With noisy 0 the noise is zero. Needs blocks.tcl. Each integrator settles with the time
+# constant of its OTA's loop crossover in the integrating phase; int1_settle's slewing run would cost
+# several times as much.
 proc loopmodel::measure {base root header netlist {noisy 1}} {
     set netlist_text [blocks::text_of $netlist]
     set core [loopmodel::flatten $netlist_text frontend]
@@ -330,14 +332,18 @@ proc loopmodel::measure {base root header netlist {noisy 1}} {
     puts $handle [join $lines \n]
     close $handle
 
-    set jobs [dict create \
-        ota1 [list [file join $root benches ota1.sp] [list tclsh [file join $root benches ota_post.tcl]]] \
-        ota2 [list [file join $root benches ota2.sp] [list tclsh [file join $root benches ota_post.tcl]]] \
-        phasegen [list [file join $root benches phasegen.sp] ""] \
-        parts [list $parts ""]]
+    # One run of the network gives both OTAs and the noise; with noisy 0 its noise analyses still run, and
+    # only their post is left out.
+    set posts [dict create \
+        ota1 [list tclsh [file join $root benches ota_post.tcl] 1] \
+        ota2 [list tclsh [file join $root benches ota_post.tcl] 2]]
     if {$noisy} {
-        dict set jobs noise [list [file join $root benches noise.sp] [list tclsh [file join $root benches noise_post.tcl]]]
+        dict set posts noise [list tclsh [file join $root benches noise_post.tcl]]
     }
+    set jobs [dict create \
+        network [list [file join $root benches lib model_blocks.sp] $posts] \
+        phasegen [list [file join $root benches phasegen.sp] {}] \
+        parts [list $parts {}]]
     set out [blocks::run $jobs $base $root $header $netlist]
 
     # CAPACITORS
@@ -362,8 +368,8 @@ proc loopmodel::measure {base root header netlist {noisy 1}} {
 
     # OTAS, SETTLING, NOISE
     set transfer_ns [blocks::figure [dict get $out phasegen] p2_ns]
-    set crossover1 [blocks::figure [dict get $out ota1] transfer_crossover_hz]
-    set crossover2 [blocks::figure [dict get $out ota2] transfer_crossover_hz]
+    set crossover1 [blocks::figure [dict get $out ota1] transfer_crossover1_hz]
+    set crossover2 [blocks::figure [dict get $out ota2] transfer_crossover2_hz]
     set noise [expr {$noisy ? [blocks::figure [dict get $out noise] inband_uvrms] : 0.0}]
     set params [dict create \
         vref $vref \
@@ -382,14 +388,14 @@ proc loopmodel::measure {base root header netlist {noisy 1}} {
         [format "unit1 %s of Cf1: int1 units with their top-plate couplings, from the netlist" [lmap w $unit1 {format %.6f $w}]] \
         [format "unit2 %s and ci2 %.5f of Cf2: int2 units and Ci2, from the netlist" [lmap w $unit2 {format %.6f $w}] $ci2] \
         [format "cmim %s F: capacitance of each geometry, parts deck" [join [lmap {g c} $cmim {format "%s %.4e" $g $c}] ", "]] \
-        [format "gain1 %.1f (%.2f dB), swing1 %.1f mV: ota1 bench" [dict get $params gain1] [blocks::figure [dict get $out ota1] dc_gain_db] [expr {1e3 * [dict get $params swing1]}]] \
-        [format "gain2 %.1f (%.2f dB), swing2 %.1f mV: ota2 bench" [dict get $params gain2] [blocks::figure [dict get $out ota2] dc_gain_db] [expr {1e3 * [dict get $params swing2]}]] \
-        [format "tau1 %.3f ns: OTA1 crossover %.1f MHz in the integrating phase, ota1 bench" [dict get $params tau1_ns] [expr {1e-6 * $crossover1}]] \
-        [format "tau2 %.3f ns: OTA2 crossover %.1f MHz in the integrating phase, ota2 bench" [dict get $params tau2_ns] [expr {1e-6 * $crossover2}]] \
+        [format "gain1 %.1f (%.2f dB), swing1 %.1f mV: ota1 analysis of the network run" [dict get $params gain1] [blocks::figure [dict get $out ota1] dc_gain_db] [expr {1e3 * [dict get $params swing1]}]] \
+        [format "gain2 %.1f (%.2f dB), swing2 %.1f mV: ota2 analysis of the network run" [dict get $params gain2] [blocks::figure [dict get $out ota2] dc_gain_db] [expr {1e3 * [dict get $params swing2]}]] \
+        [format "tau1 %.3f ns: OTA1 crossover %.1f MHz in the integrating phase, ota1 analysis" [dict get $params tau1_ns] [expr {1e-6 * $crossover1}]] \
+        [format "tau2 %.3f ns: OTA2 crossover %.1f MHz in the integrating phase, ota2 analysis" [dict get $params tau2_ns] [expr {1e-6 * $crossover2}]] \
         [format "transfer %.2f ns: phase 2's width, phasegen bench" $transfer_ns] \
         [format "thresholds %s mV: ladder taps, parts deck" [lmap t [dict get $params threshold] {format %.3f [expr {1e3 * $t}]}]] \
-        [expr {$noisy ? [format "noise sigma %.1f uV a sample: noise bench %.2f uVrms in band times sqrt(32)" \
-            [expr {1e6 * [dict get $params noise_sigma]}] $noise] : "noise: none, the noise bench left out"}]]
+        [expr {$noisy ? [format "noise sigma %.1f uV a sample: noise analysis %.2f uVrms in band times sqrt(32)" \
+            [expr {1e6 * [dict get $params noise_sigma]}] $noise] : "noise: none in the agreement run"}]]
     # The kit's mismatch figure holds for the unit's drawn area.
     set area {}
     foreach element $core {
