@@ -58,7 +58,7 @@ foreach file {int1 int2 quantizer dwa_logic datsam} {
     lappend files [file join $root spice $file.sp]
 }
 
-proc deck {level folder ceiling} {
+proc deck {level folder reltol ceiling} {
     global env vdd files vrefp vrefn vcm period first_edge release stop vcosim
     set half [expr {$period / 2}]
     set lines [list "* mod_dc at $env(SIGNOFF_CORNER), input $level V" \
@@ -66,9 +66,8 @@ proc deck {level folder ceiling} {
     foreach file $files {
         lappend lines ".include \"$file\""
     }
-    # reltol 2e-3 takes under a third of the timepoints of reltol 1e-4, which the whole loop needs to fit its
-    # run time.
-    lappend lines ".option method=gear reltol=2e-3" \
+    # The whole loop cannot fit its run time at the block benches' reltol of 1e-4 (doc/cpu_budget.rst).
+    lappend lines ".option method=gear reltol=$reltol" \
         "* SUPPLY AND REFERENCE" \
         "vsup vdd 0 $vdd" \
         "vrp vrefp_src 0 $vrefp" "rrp vrefp_src vrefp 50" \
@@ -127,19 +126,21 @@ proc text_of {path} {
 }
 
 # JOBS
-# One ngspice a level, all at once, each in its own folder. A run that stops with a time step too small
-# is run again with a lower step ceiling, up to three times: the stalls met so far sat at comparator
-# events and depended on the step sequence, and a new sequence passed them.
-set ceilings {2n 1n 0.6n}
+# One ngspice a level, all at once, each in its own folder. The first run takes reltol 5e-3 and a 3 ns
+# step ceiling, 27% less CPU than reltol 2e-3 with 2 ns (x1 within 0.05 mV and y within 1.2 mV of it at
+# each cycle's end, the same codes; doc/cpu_budget.rst). A run that stops with a time step too small is
+# run again at reltol 2e-3 and 2 ns, then 1 ns: the stalls met so far sat at comparator events and
+# depended on the step sequence, and reltol 2e-3 with 2 ns ran every level of four CI runs through.
+set settings {{5e-3 3n} {2e-3 2n} {2e-3 1n}}
 set running 0
 array set status {}
 array set attempt {}
 array set reply {}
 proc launch {level} {
-    global env running attempt ceilings reply
+    global env running attempt settings reply
     set folder [file join $env(SIGNOFF_DIR) level_$level]
     file mkdir $folder
-    deck $level $folder [lindex $ceilings $attempt($level)]
+    deck $level $folder {*}[lindex $settings $attempt($level)]
     # The shell stays until ngspice ends and then reports its exit code, so the pipe closes only then.
     set handle [open "|sh -c {cd [list $folder] && ngspice -b deck.sp > run.log 2>&1; echo exit \$?}" r]
     fconfigure $handle -blocking 0
@@ -148,7 +149,7 @@ proc launch {level} {
     incr running
 }
 proc finished {level handle} {
-    global env running status attempt ceilings reply
+    global env running status attempt settings reply
     append reply($level) [read $handle]
     if {![eof $handle]} {
         return
@@ -157,9 +158,10 @@ proc finished {level handle} {
     set status($level) [expr {[string trim $reply($level)] eq "exit 0" ? "ok" : "failed: [string trim $reply($level)]"}]
     set log [file join $env(SIGNOFF_DIR) level_$level run.log]
     set stalled [regexp {Timestep too small} [text_of $log]]
-    if {$stalled && $attempt($level) + 1 < [llength $ceilings]} {
+    if {$stalled && $attempt($level) + 1 < [llength $settings]} {
         file rename -force $log $log.[incr attempt($level)]
-        puts "level $level: time step too small, run again with a [lindex $ceilings $attempt($level)]s step ceiling"
+        lassign [lindex $settings $attempt($level)] reltol ceiling
+        puts "level $level: time step too small, run again at reltol $reltol with a ${ceiling}s step ceiling"
         launch $level
     }
     incr running -1
