@@ -210,7 +210,11 @@ foreach level $levels {
         incr failed
         continue
     }
-    regexp -line {tranpoints\s*=\s*(\S+)} $text -> points
+    # ngspice's rusage: timepoints and seconds of analysis, for the CPU budget.
+    set points ?
+    set seconds ?
+    regexp -line {(?:tranpoints|Transient timepoints)\s*=\s*(\S+)} $text -> points
+    regexp -line {Total analysis time \(seconds\)\s*=\s*(\S+)} $text -> seconds
     set table [wave::read [file join $folder wave.txt]]
     set times [wave::column $table time]
     set start [expr {[edge [expr {$window_start + 1}]] + $read_offset}]
@@ -249,8 +253,9 @@ foreach level $levels {
     set held($level) [list [dsm::sampled_peak $table x1p x1n $held_first $period $held_count] \
         [dsm::sampled_peak $table yp yn $held_first $period $held_count]]
     set histogram($level) [loopmodel::histogram $codes]
-    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints" \
-        $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {1e3 * $vcmi}] [expr {[info exists points] ? $points : "?"}]]
+    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints in %s s at reltol %s, ceiling %s" \
+        $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {1e3 * $vcmi}] $points $seconds \
+        {*}[lindex $settings $attempt($level)]]
     puts "codes $level: $codes"
 }
 if {$failed} {
