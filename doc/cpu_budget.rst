@@ -121,14 +121,16 @@ sharing the machine:
      - 31 s
 
 At reltol 2e-3 x1 and y at the end of each cycle agree with the reltol 1e-3 run to 0.2 mV, and at 5e-3 to
-1.3 mV. mod_dc uses gear at reltol 2e-3 with a 2 ns step ceiling; the block benches keep gear at 1e-4.
+1.3 mV. mod_dc first used gear at reltol 2e-3 with a 2 ns step ceiling, and now starts each level at
+reltol 5e-3 with 3 ns (section "The two-hour limit" below); the block benches keep gear at 1e-4.
 
 Stalls
 ------
 
 Some level jobs stop with a time step too small, a stall that depends on the step sequence (the same
 deck run to another stop time, or with another step ceiling, passes the same point). mod_dc therefore
-runs such a level again with a step ceiling of 1 ns, then 0.6 ns, and fails if the third run stalls too.
+runs such a level again, now at reltol 2e-3 with a 2 ns ceiling and then 1 ns, and fails if the third
+run stalls too.
 The stalls met so far sat at comparator events: decisions under the first cut's self-timed reset, and
 the end of a shared comparator-clock pulse, which stalled four of nine level jobs and was taken out
 (doc/design_notes.rst). With the comparators reset while clk is low, six level jobs at tt_1v20_27c and
@@ -207,3 +209,99 @@ jobs on eight cores, the level jobs got 30% of a core, and after 36 min each had
 40 to 50 it needs. frontend's int1_settle runs timed out at 30 min. We stopped that run. The block decks
 of a bench now run one after another, mod_dc's agreement run leaves out the noise deck, and int1_settle,
 mod_dc and the model have time-outs of 90, 180 and 120 min.
+
+The two-hour limit
+------------------
+
+The CI run of commit bd801b1 did not finish within the 7200 s that CI allows. Its level jobs alone need
+about 500 min of CPU: on the tree of this issue a level at reltol 2e-3 took 86000 to 89700 timepoints
+and 5133 to 5318 s of analysis at tt_1v20_27c, on a machine that was busy for most of the run. We cut
+the CPU in three places and measured what did not help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - Measured
+     - Figures
+   * - The model's and mod_dc's block runs take the ota1, ota2 and noise analyses from one run of the
+       network (benches/lib/model_blocks.sp) in place of three and two
+     - The model bench at tt_1v20_27c in 12.0 min of CPU with its block runs, where the three network
+       transients alone took about 20 min
+     - The same parameters to the printed digit (59.16 dB, 588.9 mV, 97.8 MHz, 42.36 uV) and the same
+       SNDR, spur rise and screen margin (70.24, 14.83, 12.30 dB) as the CI run of bd801b1
+   * - comp_low stops at its trip point; comp alone follows the taps over one period
+     - 41 runs at tt_1v20_27c in 22.1 min of CPU against comp's 28.5 min
+     - The same offset in each sample (sigma 5.46 mV)
+   * - mod_dc starts each level at reltol 5e-3 with a 3 ns ceiling (reltol 2e-3 and 2 ns after a stall)
+     - 30 cycles at +0.4 V (16 of reset) in 461 s of analysis against 631 s at reltol 2e-3 and 2 ns, with
+       four such runs on eight cores: 357 timepoints a cycle against 548
+     - At each cycle's end x1 within 0.044 mV and y within 1.15 mV of the 2e-3 run, and the same code in
+       every cycle
+   * - Not taken: int1_settle with a step ceiling of 0.2 or 0.5 ns in place of the 0.05 ns print step
+     - 1417 and 1331 s of analysis, no less than the print step's run
+     - settle_ns 24.32 and 24.84 ns against 24.11 ns: the coarser steps misplace the 0.2% crossing
+   * - Not taken: KLU in place of the sparse solver
+     - 7% less CPU on int1_settle's first 600 ns
+     - KLU breaks .noise, so it could serve the transients only
+   * - Not taken: vntol 1e-5 and abstol 1e-10 at reltol 2e-3
+     - 601 s against 631 s on the 30-cycle run
+     - 5%
+   * - Not taken: the network's reset held for 1 us in place of 2 us (ota1, ota2, noise and the block
+       runs)
+     - 282 s of CPU for the noise deck at ss_1v14_m40c, about a third less
+     - The summing nodes still drift 3.5 mV a cycle at the end (0.06 mV after 2 us) and sit 23 mV lower:
+       the held analyses would anchor to a state that has not settled
+   * - Not taken: reltol 5e-3 with the 2 ns ceiling
+     - 468 s on the 30-cycle run
+     - One of the three levels at tt_1v20_27c stalled, and its run at the next setting cost a level's
+       time again
+
+The CI run of commit 8182727, with the three changes taken, took 8598 s (143 min) on eight cores, the
+frontend configuration 45 min of it. Its level jobs at reltol 5e-3 took 55900 to 59000 timepoints
+each, 36% fewer than at 2e-3, but about 46 min of CPU each beside the rest of CI, against about 53 min
+at 2e-3 in the run of bd801b1. Two levels at ss_1v14_m40c stopped with a time step too small: +0.4 V
+at 117 ns, which cost little, and 0 V at 8.2 us, after 53 min. That level ran again at reltol 2e-3 from
+the start and ended the run alone, 50 min after the others. ngspice repeats a run exactly, so the same
+tree stalls at the same points in every CI run: reltol 5e-3 as the first setting does not fit the two
+hours either, and a next cut has to take CPU out of the level jobs without a setting that stalls (the
+own extraction below) or start the level jobs ahead of the rest.
+
+How much the load itself costs was measured with copies of a six-cycle whole-loop deck: one alone took
+104 s of CPU, each of eight at once 120 s and each of sixteen at once 130 s. A loaded machine therefore
+costs each job about 15 to 25% more CPU than it takes alone, and running more jobs than cores adds only
+about 8% to that; the CI time follows the CPU that all jobs need together.
+
+Where the whole loop's time goes now
+------------------------------------
+
+The same 30-cycle deck at +0.4 V (reltol 5e-3, 3 ns ceiling), two or three runs at once on an otherwise
+quiet machine, with the core as signoff extracts it and three variants of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Timepoints
+     - CPU
+   * - extraction (235 MOS fingers, 1184 wiring capacitors)
+     - 10707
+     - 467 s
+   * - extraction without its wiring capacitors
+     - 10150
+     - 440 s
+   * - extraction without the 818 wiring capacitors under 0.5 fF (101 of 2817 fF)
+     - 10534
+     - 460 s
+   * - schematic (114 MOS)
+     - 10094
+     - 324 s
+
+The wiring capacitors cost about 6%; the extraction's unmerged gate fingers cost the loop about 36%,
+since each finger is a PSP instance of its own. signoff lets a cell sign off on the project's own
+extraction (``extracted = "path"``) if it matches the schematic and holds at least half of Magic's
+capacitance. A netlist in which identical parallel fingers are one instance with m, and every wiring
+capacitor stays, would take most of that 36% out of every bench that holds the core: the level jobs,
+int1_settle and the network runs. It is not built yet.
+

@@ -604,6 +604,15 @@ figure, printed with a known value, must reach its model parameter) and holds a 
 (tests/cases/low_gain.txt, from the model through scripts/low_gain_case.tcl), which an ideal model fails
 on the mean code and the model with the case's gains passes.
 
+In the CI run of 8182727 the mean codes agree to 0.098% at worst and the held int1 peaks to 2.02%, but
+int2's held peak missed its 10% at ff_1v26_85c: 10.34% (6.49% at tt, 3.70% at ss). At -0.4 V the
+transistors hold y at 259.3 mV and the model at 286.8 mV; at +0.4 V 266.4 against 288.5 mV. At tt the
+model is high by the same sign (270.7 against 288.4 mV), at ss it is not. The model's int2 is linear up
+to OTA2's measured linear swing, and the transistors' y is about 8% smaller at the corners where OTA2's
+gain is lowest (48.4 dB at tt), so we suspect a charge loss that grows with y, such as OTA2's gain
+falling with its output or its input pair's capacitance, which the model leaves out. The row stays in
+signoff/pending with this figure until the model's int2 is mended; no attempt has been made yet.
+
 Planted fault
 .............
 
@@ -614,7 +623,8 @@ doubles both of int2's coefficients, y clips at OTA2's swing and SNDR falls to 4
 Limits and targets still missed
 -------------------------------
 
-Every row of the three sign-off corners is met on the extracted core, and so are the project rows. The
+Every locked row of the three sign-off corners is met on the extracted core, and so are the project
+rows but int2_peak_agree at ff_1v26_85c (above, Agreement with the transistors). The
 first cut's misses (ota1_gain 54.66 dB, ota1_swing 398.8 mV and noise 62.8 uV at ff_1v26_85c) were
 closed by the redesign above, and OTA1's swing at the hot low-supply crossings by the bias change in
 doc/crossings.rst. What remains are design targets, which no row holds:
@@ -631,6 +641,6 @@ doc/crossings.rst. What remains are design targets, which no row holds:
      - The bias change that gave the crossings their swing costs 2 to 3 dB of gain
        (doc/crossings.rst). At the three sign-off corners the gain is 58.44 dB or more.
    * - sndr stretch of 70 dB
-     - 69.02 dB at ff_1v26_85c (70.24 and 70.38 dB at tt and ss), model benches of the CI run of bd801b1
+     - 69.02 dB at ff_1v26_85c (70.24 and 70.38 dB at tt and ss), model benches of the CI runs of bd801b1 and 8182727
      - The in-band noise (47.5 uV at ff against the ideal loop's 27.5 uV of quantization noise) sets it;
        the locked 66 dB row is met.

@@ -51,7 +51,8 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - Three concurrent single-thread ngspice jobs, one per level, each from reset. Faults aim at block
        benches.
      - ``make loop8`` (8 whole-loop cycles at typical) and the CI runs, recorded in doc/cpu_budget.rst. A
-       level job takes about an hour in CI, against the plan's 15 min; the mod_dc rows are met.
+       level job takes 45 to 55 min of CPU in CI, against the plan's 15 min, and the whole CI run of
+       8182727 took 143 min, over the two hours that CI allows; the mod_dc rows are met.
    * - R5
      - The ladder's current through the bench's 50 ohm sources lowers the reference by over 1%.
      - medium

@@ -585,7 +585,8 @@ proc datasheet::page {run configs} {
     set tables {}
     foreach config $configs {
         lappend files {*}[dict get $config files]
-        lappend tables [dict get $config values]
+        # A run's values are named from its root, wherever its clone lay.
+        lappend tables [regsub {^.*/(build/signoff/)} [dict get $config values] {\1}]
     }
 
     set lines {}
@@ -664,7 +665,8 @@ proc datasheet::main {arguments} {
     if {$first < 0 || $last < $first} {
         error "$out has no lines '[string trim $begin]' and '$end' around the rows"
     }
-    set sheet [string replace $sheet [expr {$first + [string length $begin]}] [expr {$last - 1}] $text]
+    # Built from the two ends, since string replace leaves the text alone where nothing lies between.
+    set sheet "[string range $sheet 0 [expr {$first + [string length $begin] - 1}]]$text[string range $sheet $last end]"
     set handle [open $out w]
     fconfigure $handle -encoding utf-8
     puts -nonewline $handle $sheet

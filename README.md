@@ -28,29 +28,30 @@ Cf2 = 200 fF.
 
 doc/datasheet.md holds every row of the specification with its limit, its figure at each corner, its
 source (model, schematic or extracted) and the run that made it, with the plots, the operating
-conditions and the tester's procedure for the test mode. signoff/pending is empty: every row is
-expected to be met.
+conditions and the tester's procedure for the test mode. Its rows table comes from the CI run of
+commit 8182727 (`.ci/run` in a fresh clone on eight cores, 2026-12-21).
 
-The last CI run that finished whole was that of commit 46e5886 (74 min on eight cores, SIGNOFF OPEN
-for signoff/datsam.toml with only the model and the flow pending, SIGNOFF PASS for
-signoff/frontend.toml). Since then the model, the flow, the mended unit array and the OTA1 bias change
-came in. The first CI run with them (commit cde15e8) was stopped after 36 min, because the model's
-block decks ran all at once beside the level jobs and starved them (doc/cpu_budget.rst). The CI run of
-commit bd801b1 had not finished as a whole when this was written. The figures of the new parts come
-from its finished benches and from single runs, named where they are given:
+That run ended as follows. signoff/frontend.toml: SIGNOFF PASS (DRC, LVS, pex, lock, the layout fault;
+core_settle 24.11, 24.38 and 23.90 ns at tt, ss and ff). signoff/datsam.toml: every locked row met,
+the planted faults caught, and one project row missed, int2_peak_agree at ff_1v26_85c (10.34% against
+at most 10%); it is now the one entry of signoff/pending, so the same tree gives SIGNOFF OPEN. The
+stretch row sndr_stretch, which gates nothing, gave 69.02 dB at ff_1v26_85c against 70. The run
+took 143 min (8598 s), more than the two hours that CI allows: two of the nine level jobs stopped with a time step
+too small at reltol 5e-3 and ran again at 2e-3, one of them after 53 min (doc/cpu_budget.rst, "The
+two-hour limit").
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| model.sndr_db at -6 dBFS | at least 66 (70 stretch) | 70.24, 70.38, 69.02 (tt, ss, ff) | model benches of the CI run of bd801b1 |
-| model.spur_rise_db | at least 10 | 14.83, 17.07, 15.13 | as above |
-| model.screen_margin_db (project row) | at least 6 | 12.30, 12.90, 12.13 | as above |
-| mod_dc.model_agree_pct | at most 0.5 | 0.098 (tt) | mod_dc on the tree of 8e2f927 (first unit array), the agreement recomputed from its waveforms by the code of efe77b3 |
-| mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.12, 4.81 (tt) | as above |
-| flow.setup_slack_ns, hold_slack_ns, route_violations | at least 0, at least 0, 0 | 4.567, 0.157, 0 | make flow, e5f3367 |
-| logic.failures, unknown_outputs | 0, 0 | 0, 0 | logic bench with the model, 69485bd |
-| ota1.swing_mv at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C (project rows) | at least 400 | 412.2, 460.3 | ota1 bench with the bias change (doc/crossings.rst) |
-| unit spread of the drawn DAC | | 0.043% | scripts/unit_weights.tcl on the mended core |
-| core_settle (signoff/frontend.toml: DRC, LVS, pex, layout fault) | at most 40 (30 stretch) | 24.11, 24.38, 23.90 (tt, ss, ff) | CI run of bd801b1, SIGNOFF PASS for frontend |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| model.sndr_db at -6 dBFS | at least 66 (70 stretch) | 70.24 | 70.38 | 69.02 | model |
+| model.spur_rise_db | at least 10 | 14.83 | 17.07 | 15.13 | model |
+| model.screen_margin_db (project row) | at least 6 | 12.30 | 12.90 | 12.13 | model |
+| mod_dc.gain_error_pct | at most 2 (tt) | 0.1826 | | | extracted core in the whole loop |
+| mod_dc.code_error_pct | at most 2 | 0.1220 | 0.0192 | 0.0977 | as above |
+| mod_dc.int1_peak_mv, int2_peak_mv | at most 400 | 251.67, 320.94 | 252.20, 345.94 | 252.51, 314.97 | as above |
+| mod_dc.power_mw | at most 2.6 | 0.9882 | 0.6547 | 1.4266 | as above |
+| mod_dc.model_agree_pct | at most 0.5 | 0.0000 | 0.0977 | 0.0977 | model against the whole loop |
+| mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.83, 6.49 | 0.97, 3.70 | 2.02, **10.34** | as above |
+| int1_settle.settle_ns (core_settle) | at most 40 (30 stretch) | 24.11 | 24.38 | 23.90 | extracted core |
 
 The drawn core is shown below (doc/frontend_layout.png, made by `make layout-png`).
 
