@@ -126,12 +126,12 @@ proc text_of {path} {
 }
 
 # JOBS
-# One ngspice a level, all at once, each in its own folder. The first run takes reltol 5e-3 and a 3 ns
-# step ceiling, 27% less CPU than reltol 2e-3 with 2 ns (x1 within 0.05 mV and y within 1.2 mV of it at
-# each cycle's end, the same codes; doc/cpu_budget.rst). A run that stops with a time step too small is
-# run again at reltol 2e-3 and 2 ns, then 1 ns: the stalls met so far sat at comparator events and
-# depended on the step sequence, and reltol 2e-3 with 2 ns ran every level of four CI runs through.
-set settings {{5e-3 3n} {2e-3 2n} {2e-3 1n}}
+# One ngspice a level, all at once, each in its own folder, at reltol 2e-3 with a 2 ns step ceiling. A run
+# that stops with a time step too small is run again with a 1 ns ceiling, then 0.6 ns: the stalls met so
+# far sat at comparator events and depended on the step sequence, and a new sequence passed them.
+# reltol 5e-3 with 3 ns took 36% fewer timepoints, but on this tree two levels at ss_1v14_m40c stall
+# there, one of them after 8.2 us, and ngspice repeats a stall exactly (doc/cpu_budget.rst).
+set settings {{2e-3 2n} {2e-3 1n} {2e-3 0.6n}}
 set running 0
 array set status {}
 array set attempt {}

@@ -121,16 +121,15 @@ sharing the machine:
      - 31 s
 
 At reltol 2e-3 x1 and y at the end of each cycle agree with the reltol 1e-3 run to 0.2 mV, and at 5e-3 to
-1.3 mV. mod_dc first used gear at reltol 2e-3 with a 2 ns step ceiling, and now starts each level at
-reltol 5e-3 with 3 ns (section "The two-hour limit" below); the block benches keep gear at 1e-4.
+1.3 mV. mod_dc uses gear at reltol 2e-3 with a 2 ns step ceiling (reltol 5e-3 with 3 ns was tried in the
+CI run of 8182727 and stalled, section "The two-hour limit" below); the block benches keep gear at 1e-4.
 
 Stalls
 ------
 
 Some level jobs stop with a time step too small, a stall that depends on the step sequence (the same
 deck run to another stop time, or with another step ceiling, passes the same point). mod_dc therefore
-runs such a level again, now at reltol 2e-3 with a 2 ns ceiling and then 1 ns, and fails if the third
-run stalls too.
+runs such a level again with a step ceiling of 1 ns, then 0.6 ns, and fails if the third run stalls too.
 The stalls met so far sat at comparator events: decisions under the first cut's self-timed reset, and
 the end of a shared comparator-clock pulse, which stalled four of nine level jobs and was taken out
 (doc/design_notes.rst). With the comparators reset while clk is low, six level jobs at tt_1v20_27c and
@@ -216,7 +215,7 @@ The two-hour limit
 The CI run of commit bd801b1 did not finish within the 7200 s that CI allows. Its level jobs alone need
 about 500 min of CPU: on the tree of this issue a level at reltol 2e-3 took 86000 to 89700 timepoints
 and 5133 to 5318 s of analysis at tt_1v20_27c, on a machine that was busy for most of the run. We cut
-the CPU in three places and measured what did not help.
+the CPU in two places, tried a third, and measured what did not help.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +233,8 @@ the CPU in three places and measured what did not help.
    * - comp_low stops at its trip point; comp alone follows the taps over one period
      - 41 runs at tt_1v20_27c in 22.1 min of CPU against comp's 28.5 min
      - The same offset in each sample (sigma 5.46 mV)
-   * - mod_dc starts each level at reltol 5e-3 with a 3 ns ceiling (reltol 2e-3 and 2 ns after a stall)
+   * - mod_dc started each level at reltol 5e-3 with a 3 ns ceiling (reltol 2e-3 and 2 ns after a
+       stall), in the CI run of 8182727 only
      - 30 cycles at +0.4 V (16 of reset) in 461 s of analysis against 631 s at reltol 2e-3 and 2 ns, with
        four such runs on eight cores: 357 timepoints a cycle against 548
      - At each cycle's end x1 within 0.044 mV and y within 1.15 mV of the 2e-3 run, and the same code in
@@ -258,7 +258,7 @@ the CPU in three places and measured what did not help.
      - One of the three levels at tt_1v20_27c stalled, and its run at the next setting cost a level's
        time again
 
-The CI run of commit 8182727, with the three changes taken, took 8598 s (143 min) on eight cores, the
+The CI run of commit 8182727, with the three changes, took 8598 s (143 min) on eight cores, the
 frontend configuration 45 min of it. Its level jobs at reltol 5e-3 took 55900 to 59000 timepoints
 each, 36% fewer than at 2e-3, but about 46 min of CPU each beside the rest of CI, against about 53 min
 at 2e-3 in the run of bd801b1. Two levels at ss_1v14_m40c stopped with a time step too small: +0.4 V
@@ -266,7 +266,10 @@ at 117 ns, which cost little, and 0 V at 8.2 us, after 53 min. That level ran ag
 the start and ended the run alone, 50 min after the others. ngspice repeats a run exactly, so the same
 tree stalls at the same points in every CI run: reltol 5e-3 as the first setting does not fit the two
 hours either, and a next cut has to take CPU out of the level jobs without a setting that stalls (the
-own extraction below) or start the level jobs ahead of the rest.
+own extraction below) or start the level jobs ahead of the rest. mod_dc is back at reltol 2e-3 with
+2 ns, at which the same decks ran through at tt_1v20_27c (three levels, a run of mod_dc on this tree) and
+at ss_1v14_m40c (the two levels run again in that CI run); a CI run of the tree with it has not been
+made yet.
 
 How much the load itself costs was measured with copies of a six-cycle whole-loop deck: one alone took
 104 s of CPU, each of eight at once 120 s and each of sixteen at once 130 s. A loaded machine therefore

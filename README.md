@@ -38,7 +38,7 @@ at most 10%); it is now the one entry of signoff/pending, so the same tree gives
 stretch row sndr_stretch, which gates nothing, gave 69.02 dB at ff_1v26_85c against 70. The run
 took 143 min (8598 s), more than the two hours that CI allows: two of the nine level jobs stopped with a time step
 too small at reltol 5e-3 and ran again at 2e-3, one of them after 53 min (doc/cpu_budget.rst, "The
-two-hour limit").
+two-hour limit"). mod_dc is back at reltol 2e-3 since, and no whole CI run of that tree has been made.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
