@@ -265,8 +265,8 @@ at 2e-3 in the run of bd801b1. Two levels at ss_1v14_m40c stopped with a time st
 at 117 ns, which cost little, and 0 V at 8.2 us, after 53 min. That level ran again at reltol 2e-3 from
 the start and ended the run alone, 50 min after the others. ngspice repeats a run exactly, so the same
 tree stalls at the same points in every CI run: reltol 5e-3 as the first setting does not fit the two
-hours either, and a next cut has to take CPU out of the level jobs without a setting that stalls (the
-own extraction below) or start the level jobs ahead of the rest. mod_dc is back at reltol 2e-3 with
+hours either, and a next cut has to take CPU out of the level jobs without a setting that stalls (where
+the extraction costs it, below) or start the level jobs ahead of the rest. mod_dc is back at reltol 2e-3 with
 2 ns, at which the same decks ran through at tt_1v20_27c (three levels, a run of mod_dc on this tree) and
 at ss_1v14_m40c (the two levels run again in that CI run); a CI run of the tree with it has not been
 made yet.
@@ -297,14 +297,17 @@ quiet machine, with the core as signoff extracts it and three variants of it:
    * - extraction without the 818 wiring capacitors under 0.5 fF (101 of 2817 fF)
      - 10534
      - 460 s
+   * - extraction with identical parallel fingers as one instance with m (235 MOS to 133)
+     - 10689
+     - 439 s
    * - schematic (114 MOS)
      - 10094
      - 324 s
 
-The wiring capacitors cost about 6%; the extraction's unmerged gate fingers cost the loop about 36%,
-since each finger is a PSP instance of its own. signoff lets a cell sign off on the project's own
-extraction (``extracted = "path"``) if it matches the schematic and holds at least half of Magic's
-capacitance. A netlist in which identical parallel fingers are one instance with m, and every wiring
-capacitor stays, would take most of that 36% out of every bench that holds the core: the level jobs,
-int1_settle and the network runs. It is not built yet.
+The wiring capacitors cost about 6%, and so do the unmerged fingers: the merged netlist follows the
+extraction to 0.13 mV in y. The rest of the extraction's 44% over the schematic lies elsewhere, not yet
+found (candidates: the extraction's extra nodes between fingers and devices, and its 140 cmim
+instances, dummies included, against the schematic's units). signoff would let the core sign off on the
+project's own extraction (``extracted = "path"``, matching the schematic and holding at least half of
+Magic's capacitance), but finger merging alone is not worth one.
 
