@@ -1,9 +1,9 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl layout layout-png plots datasheet low-gain-case flow test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout extraction layout-png plots datasheet low-gain-case flow test signoff typical loop8 bench pending clean check
 
-all: netlists rtl layout
+all: netlists rtl layout extraction
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -17,6 +17,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/frontend.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/frontend.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/frontend.gds
+
+# The core's extraction for simulation: Magic's, through signoff, with parallel fingers merged
+# (layout/reduce.tcl). The configurations name it as the core's extracted netlist. A layout fault builds
+# with make layout alone, so that its mismatch is left to signoff's own LVS.
+extraction: layout
+	signoff extract layout/extract.toml frontend
+	tclsh layout/reduce.tcl build/extracted/frontend.spice build/layout/frontend.spice
 
 # Datasheet plots from the model bench of the last signoff run at the typical corner
 PLOT_RUN ?= build/signoff/datsam/spec/model/tt_1v20_27c

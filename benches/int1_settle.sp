@@ -50,6 +50,10 @@ xint2 x1p x1n yp yn s2p s2n s2p s2n vcm vrefp vrefn
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 int2
 
+* Reltol 1e-3 in place of the configuration's 1e-4: the 0.05 ns print step, which is also the step
+* ceiling, then sets the steps. At tt_1v20_27c the settling time moved from 24.106 to 24.054 ns and the
+* run took 23% less time (doc/cpu_budget.rst).
+.option reltol=1e-3
 .control
 save v(x1p) v(x1n) v(p2)
 tran 0.05n 2100n

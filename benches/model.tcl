@@ -62,9 +62,13 @@ set status [catch {
     # SNDR AT -6 dBFS, AND AGAINST LEVEL
     set table [open [file join $folder sndr_levels.txt] w]
     puts $table "# level_dbfs sndr_db"
-    foreach level {-80 -70 -60 -50 -40 -30 -20 -12 -6 -3 -2 -1} {
-        set run [dict merge $base [dict create tone_amplitude [expr {$full * 10 ** ($level / 20.0)}]]]
-        lassign [loopmodel::run $image $folder sndr_[string map {- m} $level] $run] codes
+    # The records run four at a time; each is one thread of Icarus.
+    set levels {-80 -70 -60 -50 -40 -30 -20 -12 -6 -3 -2 -1}
+    set runs [lmap level $levels {
+        list sndr_[string map {- m} $level] [dict merge $base [dict create tone_amplitude [expr {$full * 10 ** ($level / 20.0)}]]]
+    }]
+    foreach level $levels result [loopmodel::run_all $image $folder $runs] {
+        lassign $result codes
         set sndr [spectrum::sndr [spectrum::power $codes] $tone_bin $band]
         puts $table [format "%d %.2f" $level $sndr]
         puts [format "SNDR at %+d dBFS: %.2f dB" $level $sndr]
@@ -79,13 +83,22 @@ set status [catch {
     # against that with DWA.
     set rises {}
     set error_spurs {}
+    set runs {}
     foreach k {0 1 2 3 4 5 6 7} {
         set units [dict get $base unit1]
         lset units $k [expr {1.01 * [lindex $units $k]}]
         foreach mode {0 1} {
-            set run [dict merge $base [dict create unit1 $units tmode $mode tone_amplitude [expr {0.8 * $full}] \
-                counted_cycles $screen_counted tone_cycles $screen_bin]]
-            lassign [loopmodel::run $image $folder spur_${k}_$mode $run] codes
+            lappend runs [list spur_${k}_$mode [dict merge $base [dict create unit1 $units tmode $mode \
+                tone_amplitude [expr {0.8 * $full}] counted_cycles $screen_counted tone_cycles $screen_bin]]]
+        }
+    }
+    # A nominal chip in test mode, for the screen margin below.
+    lappend runs [list screen_nominal [dict merge $base [dict create tmode 1 tone_amplitude [expr {0.8 * $full}] \
+        counted_cycles $screen_counted tone_cycles $screen_bin]]]
+    set results [loopmodel::run_all $image $folder $runs]
+    foreach k {0 1 2 3 4 5 6 7} {
+        foreach mode {0 1} {
+            lassign [lindex $results [expr {2 * $k + $mode}]] codes
             lassign [spectrum::largest_spur [spectrum::power $codes] $screen_bin $screen_band] power bin
             set spur($mode) [spectrum::dbfs $power 4.0]
             set at($mode) $bin
@@ -105,9 +118,7 @@ set status [catch {
     # SCREEN MARGIN
     # A nominal chip in test mode must stay clear of the bound that a 1% unit error exceeds, or the
     # tester cannot tell the two apart. The drawn units' own spread shows here.
-    set run [dict merge $base [dict create tmode 1 tone_amplitude [expr {0.8 * $full}] \
-        counted_cycles $screen_counted tone_cycles $screen_bin]]
-    lassign [loopmodel::run $image $folder screen_nominal $run] codes
+    lassign [lindex $results end] codes
     lassign [spectrum::largest_spur [spectrum::power $codes] $screen_bin $screen_band] power bin
     set nominal [spectrum::dbfs $power 4.0]
     set bound [tcl::mathfunc::min {*}$error_spurs]

@@ -293,4 +293,29 @@ test lowgain-2 {the model given the case's gains agrees with it} -body {
     list [expr {[lindex $agree 0] <= 0.5}] [expr {[lindex $agree 1] <= 10}] [expr {[lindex $agree 2] <= 10}]
 } -result {1 1 1}
 
+# RECORDS AT ONCE
+test runall-1 {runs at once give the results of runs one by one, in the list's order, over two batches} -body {
+    lassign [read_case [file join $root tests cases low_gain.txt]] base levels
+    set runs {}
+    set alone {}
+    foreach level {-0.4 0.4 0} {
+        set run [dict merge $base [dict create input_dc $level]]
+        lappend runs [list at_$level $run]
+        lappend alone [loopmodel::run $image [file dirname $image] alone $run]
+    }
+    set together [loopmodel::run_all $image [file dirname $image] $runs 2]
+    list [llength $together] [expr {$together eq $alone}] [expr {[lindex $together 0] ne [lindex $together 1]}]
+} -result {3 1 1}
+
+test runall-2 {one failed run fails them all and is named} -body {
+    lassign [read_case [file join $root tests cases low_gain.txt]] base levels
+    set runs [list [list good $base] [list broken [dict remove $base gain1]]]
+    loopmodel::run_all $image [file dirname $image] $runs
+} -returnCodes error -match glob -result {*broken*}
+
+test runall-3 {a run of a missing image fails} -body {
+    lassign [read_case [file join $root tests cases low_gain.txt]] base levels
+    loopmodel::run_all /nonexistent/model.vvp [file dirname $image] [list [list lost $base]]
+} -returnCodes error -match glob -result {*run lost failed*}
+
 cleanupTests

@@ -262,26 +262,72 @@ proc loopmodel::write_params {path params} {
     close $handle
 }
 
-# Runs the compiled model on a parameter dict and returns {codes x1_peak y_peak}.
-proc loopmodel::run {image folder tag params} {
+# Starts the compiled model on a parameter dict; loopmodel::finish waits for it.
+proc loopmodel::start {image folder tag params} {
     set path [file join $folder $tag.params]
     set record [file join $folder $tag.codes]
     loopmodel::write_params $path $params
     file delete -force $record
-    if {[catch {exec vvp -n $image +params=$path +codes=$record 2>@1} output]} {
-        error "model: run $tag failed\n$output"
+    set handle [open [list | vvp -n $image +params=$path +codes=$record 2>@1] r]
+    return [list $handle $tag $record [dict get $params counted_cycles]]
+}
+
+# Waits for a started run and returns {codes x1_peak y_peak}.
+proc loopmodel::finish {started} {
+    lassign $started handle tag record expected
+    set output [read $handle]
+    if {[catch {close $handle} message]} {
+        error "model: run $tag failed\n$output$message"
     }
     if {![regexp -line {^x1_peak = (\S+)$} $output -> x1_peak] || ![regexp -line {^y_peak = (\S+)$} $output -> y_peak]} {
         error "model: run $tag printed no peaks\n$output"
     }
+    if {![file exists $record]} {
+        error "model: run $tag wrote no record $record"
+    }
     set handle [open $record]
     set codes [regexp -all -inline {\S+} [read $handle]]
     close $handle
-    set expected [dict get $params counted_cycles]
     if {[llength $codes] != $expected} {
         error "model: run $tag wrote [llength $codes] codes, expected $expected"
     }
     return [list $codes $x1_peak $y_peak]
+}
+
+# Runs the compiled model on a parameter dict and returns {codes x1_peak y_peak}.
+proc loopmodel::run {image folder tag params} {
+    return [loopmodel::finish [loopmodel::start $image $folder $tag $params]]
+}
+
+# Runs the model on each {tag params} of a list, width runs at a time (each vvp is one thread), and
+# returns their results in the list's order. One failed run fails all, after the others have ended.
+proc loopmodel::run_all {image folder runs {width 4}} {
+    set results {}
+    set count [llength $runs]
+    for {set first 0} {$first < $count} {incr first $width} {
+        set started {}
+        foreach run [lrange $runs $first [expr {$first + $width - 1}]] {
+            lassign $run tag params
+            if {[catch {loopmodel::start $image $folder $tag $params} handle]} {
+                set failure $handle
+                break
+            }
+            lappend started $handle
+        }
+        foreach handle $started {
+            if {[catch {loopmodel::finish $handle} result]} {
+                if {![info exists failure]} {
+                    set failure $result
+                }
+            } else {
+                lappend results $result
+            }
+        }
+        if {[info exists failure]} {
+            error $failure
+        }
+    }
+    return $results
 }
 
 # Counts of each code 0 to 8.

@@ -1,0 +1,151 @@
+#!/usr/bin/env tclsh
+# The core's extraction for simulation, reduced without changing its circuit: devices of one model and
+# one size between the same nets become one instance with m (a MOS also with drain and source swapped,
+# with its drain and source areas), and a device whose terminals all sit on one net is dropped, since no
+# current flows in it and its charge stays on that net. Wiring capacitors and every other line pass
+# unchanged. Each finger is a PSP instance evaluated at every Newton iteration, so the whole loop runs
+# faster on the reduced netlist (doc/cpu_budget.rst).
+#
+#   tclsh layout/reduce.tcl EXTRACTED REDUCED
+
+namespace eval reduce {}
+
+# A device line: {name nets model params}, params a list of key value pairs in the line's order.
+proc reduce::parse {line number} {
+    set words [regexp -all -inline {\S+} $line]
+    set last -1
+    for {set i 1} {$i < [llength $words]} {incr i} {
+        if {[string first = [lindex $words $i]] < 0} {
+            set last $i
+        }
+    }
+    if {$last < 3} {
+        error "reduce: line $number is no device with nets and a model: $line"
+    }
+    set params {}
+    foreach word [lrange $words [expr {$last + 1}] end] {
+        if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            error "reduce: line $number has '$word' where a key=value was expected: $line"
+        }
+        lappend params [string tolower $key] $value
+    }
+    return [list [lindex $words 0] [lrange $words 1 [expr {$last - 1}]] [lindex $words $last] $params]
+}
+
+proc reduce::is_mos {model nets} {
+    return [expr {[llength $nets] == 4 && [regexp {mos$} $model]}]
+}
+
+# The same MOS seen from its other diffusion: drain and source swap, and so do their areas and perimeters.
+proc reduce::swapped {nets params} {
+    lassign $nets d g s b
+    set swapped {}
+    foreach {key value} $params {
+        set key [string map {ad as as ad pd ps ps pd} $key]
+        lappend swapped $key $value
+    }
+    return [list [list $s $g $d $b] $swapped]
+}
+
+# Key of a device: model, nets and parameters other than m, sorted by name.
+proc reduce::key {model nets params} {
+    set sizes [dict remove [dict create {*}$params] m]
+    set sorted {}
+    foreach key [lsort [dict keys $sizes]] {
+        lappend sorted $key=[dict get $sizes $key]
+    }
+    return [list $model $nets $sorted]
+}
+
+proc reduce::netlist {text} {
+    set out {}
+    set devices {}
+    set subckts 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*\.subckt\s} [string tolower $line]]} {
+            incr subckts
+        }
+        if {![regexp {^[Xx]} $line]} {
+            lappend out [list line $line]
+            continue
+        }
+        lassign [reduce::parse $line $number] name nets model params
+        if {[llength [lsort -unique $nets]] == 1} {
+            # a dummy with all its terminals on one net
+            continue
+        }
+        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        if {![string is double -strict $m] || $m <= 0} {
+            error "reduce: line $number has m=$m: $line"
+        }
+        set key [reduce::key $model $nets $params]
+        if {[reduce::is_mos $model $nets] && ![dict exists $devices $key]} {
+            lassign [reduce::swapped $nets $params] other_nets other_params
+            set other [reduce::key $model $other_nets $other_params]
+            if {[dict exists $devices $other]} {
+                set key $other
+            }
+        }
+        if {[dict exists $devices $key]} {
+            dict with devices $key {
+                set count [expr {$count + $m}]
+            }
+        } else {
+            dict set devices $key [dict create name $name nets $nets model $model params $params count $m]
+            lappend out [list device $key]
+        }
+    }
+    if {$subckts != 1} {
+        error "reduce: the netlist holds $subckts subcircuits, expected one"
+    }
+    set lines {}
+    foreach item $out {
+        lassign $item kind value
+        if {$kind eq "line"} {
+            lappend lines $value
+            continue
+        }
+        dict with devices $value {
+            set words [list $name {*}$nets $model]
+            foreach {key param} [dict remove $params m] {
+                lappend words $key=$param
+            }
+            if {$count != 1} {
+                lappend words m=[expr {$count == int($count) ? int($count) : $count}]
+            }
+        }
+        lappend lines [join $words]
+    }
+    return [join $lines \n]
+}
+
+proc reduce::main {argv} {
+    if {[llength $argv] != 2} {
+        error "usage: tclsh layout/reduce.tcl EXTRACTED REDUCED"
+    }
+    lassign $argv in out
+    if {![file exists $in]} {
+        error "reduce: no extraction $in"
+    }
+    set handle [open $in]
+    set text [read $handle]
+    close $handle
+    set reduced [reduce::netlist $text]
+    set handle [open $out w]
+    puts $handle "* Generated by layout/reduce.tcl from $in (Magic's extraction through signoff extract):"
+    puts $handle "* parallel devices of one size merged with m, devices with all terminals on one net dropped."
+    puts -nonewline $handle $reduced
+    close $handle
+    set before [regexp -all -line {^[Xx]} $text]
+    set after [regexp -all -line {^[Xx]} $reduced]
+    puts "reduce: $in: $before devices, $after after merging parallel ones and dropping shorted dummies"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {reduce::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
