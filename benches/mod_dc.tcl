@@ -132,6 +132,11 @@ proc text_of {path} {
 # reltol 5e-3 with 3 ns took 36% fewer timepoints, but on this tree two levels at ss_1v14_m40c stall
 # there, one of them after 8.2 us, and ngspice repeats a stall exactly (doc/cpu_budget.rst).
 set settings {{2e-3 2n} {2e-3 1n} {2e-3 0.6n}}
+# A level known to stall at the first setting on this tree starts at the next one, since ngspice repeats a
+# stall exactly and a stall late in a level costs a whole level's time again: at ss_1v14_m40c the 0 V level
+# stopped at 3.71761 us with the 2 ns ceiling (CI run of 40b8a7e, doc/cpu_budget.rst "Stalls"). This
+# stands in until the stalls' cause is mended; a change of the netlist can move them.
+set first_setting [dict create ss_1v14_m40c,0 1]
 set running 0
 array set status {}
 array set attempt {}
@@ -167,7 +172,8 @@ proc finished {level handle} {
     incr running -1
 }
 foreach level $levels {
-    set attempt($level) 0
+    set key $env(SIGNOFF_CORNER),$level
+    set attempt($level) [expr {[dict exists $first_setting $key] ? [dict get $first_setting $key] : 0}]
     launch $level
 }
 

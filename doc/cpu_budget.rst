@@ -32,10 +32,12 @@ Device count
 The first cut had 930: each comparator had 42 devices (a self-timed early reset of 15), and each
 integrator a bootstrapped reset short of 11 and a CMFB reset switch.
 
-With the drawn core, every bench that holds frontend simulates its extraction: 235 MOS fingers (157 of
-them OTA1's), 140 cmim, one rppd and about 1200 wiring capacitors, in place of the schematic's 114 MOS.
-OTA1 has 38 devices and OTA2 31, each finger at most 10 um. Had OTA1 kept its first cut's 928 fingers,
-the extracted core would have held 1006 MOS.
+With the drawn core, every bench that holds frontend simulates its extraction. Magic's holds 235 MOS
+fingers (157 of them OTA1's), 140 cmim (52 of them dummies with both plates on vss), one rppd and about
+1200 wiring capacitors, in place of the schematic's 114 MOS. The benches simulate it reduced by
+layout/reduce.tcl (section "The reduced extraction" below): 131 MOS, 26 cmim, the same rppd and every
+wiring capacitor. OTA1 has 38 devices and OTA2 31, each finger at most 10 um. Had OTA1 kept its first
+cut's 928 fingers, the extracted core would have held 1006 MOS.
 
 First whole-loop run
 --------------------
@@ -134,6 +136,17 @@ The stalls met so far sat at comparator events: decisions under the first cut's 
 the end of a shared comparator-clock pulse, which stalled four of nine level jobs and was taken out
 (doc/design_notes.rst). With the comparators reset while clk is low, six level jobs at tt_1v20_27c and
 ss_1v14_m40c ran through without a stall.
+
+The stalls since then have one signature. In the CI run of 8182727 the 0 V level at ss_1v14_m40c
+(reltol 5e-3, 3 ns) stopped at 8.21772 us with a last step of 3.75e-21 s, and in the CI run of 40b8a7e
+the same level (reltol 2e-3, 2 ns) at 3.71761 us with a last step of 2.5e-21 s, both with ngspice's
+"cause unrecorded" (no node or device named). Both lie 7.6 to 7.7 ns after a rising clock edge, where the comparators' decisions reach the logic
+through the bridges, and the last step is a few units in the last place of the time there (six of
+4.2e-22 s at 3.7 us, two of 1.7e-21 s at 8.2 us). So the solver was asked to step to an event-driven
+breakpoint a rounding error away from the time it stood at: two logic events that should fall on the
+same instant differ in their last bits. The step ceiling and reltol only move the lottery, so the next
+cut looks for those two events (the adc_bridge band of the comparator outputs, the d_cosim delay and the
+bridges' delays are the candidates) rather than for another setting.
 
 Level jobs
 ----------
@@ -310,4 +323,78 @@ found (candidates: the extraction's extra nodes between fingers and devices, and
 instances, dummies included, against the schematic's units). signoff would let the core sign off on the
 project's own extraction (``extracted = "path"``, matching the schematic and holding at least half of
 Magic's capacitance), but finger merging alone is not worth one.
+
+The reduced extraction
+----------------------
+
+Since the CI run of 8182727, ``make extraction`` writes the core's netlist that both configurations
+simulate (``extracted`` of the cell frontend): ``signoff extract`` gives Magic's extraction matched to
+the schematic, and layout/reduce.tcl merges devices of one model and one size between the same nets into
+one instance with m (a MOS also with drain and source swapped, with their areas) and drops devices whose
+terminals all sit on one net. Both steps are exact: m multiplies a PSP instance's currents and charges,
+and a device with every terminal on one net carries no current. The wiring capacitors stay as Magic gives
+them. signoff matches the reduced netlist to the schematic and compares its capacitance with Magic's
+(pex: 2818 fF of wiring, the same as Magic's). The core goes from 376 devices to 158: 235 MOS fingers to
+131 instances, and 140 cmim to 26 (Cf1's 32 units a side as one instance each, the 52 dummies dropped).
+A layout fault builds with ``make layout`` alone, so that its mismatch reaches signoff's own LVS, which
+caught the planted top-plate fault in a trial run with the reduced netlist configured.
+
+Measured on 30 whole-loop cycles at +0.4 V (reltol 2e-3, 2 ns ceiling), five or six runs at once on eight
+cores, with the same timepoints in each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Timepoints, iterations
+     - Seconds
+   * - Magic's extraction
+     - 16436, 62957
+     - 695
+   * - the same with the fingers, Cf1's units and the dummies merged or dropped
+     - 16445, 63036
+     - 648 and 608 (two runs)
+   * - the merged core with KLU in place of the sparse solver (not taken)
+     - 16414, 63254
+     - 583
+   * - Magic's extraction with itl4 = 30 (not taken)
+     - 16436, 62957
+     - 708 (628 on the merged core)
+
+The reduced core saves about 8% of a level job; the model bench at tt_1v20_27c gave the same figures on
+it (70.24, 14.83 and 12.30 dB) and int1_settle the same settling time as on Magic's extraction. KLU saves
+4% more, which we did not take: ngspice repeats its step sequence exactly, and a new sequence would have
+to show again, at nine levels, that it does not stall. itl4 changed neither the iterations nor the
+timepoints, so the steps follow the truncation error and not failed Newton iterations. A profile of the
+same deck (perf, 28,000 samples) puts 55% of the time in PSP's evaluation and loading, 15% in libm
+under it, and 26% in ngspice itself: the whole loop's time follows its PSP instances (about 700 with the
+reduced core: eight comparators of 27, eight DAC drivers of 18, the phase generator's 76) times the
+Newton iterations.
+
+ngspice's "Total analysis time", which mod_dc prints for each level, is wall time, not CPU: two copies of
+a four-cycle deck pinned to one core took 64 s of CPU each and reported 122 s. The level-job times
+quoted above from CI logs (5133 to 6528 s) are therefore wall times on a loaded machine, and the CI run's
+length follows the CPU that all its jobs need together divided by eight cores.
+
+Two more cuts went in with the reduced core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - Measured
+     - Figures
+   * - int1_settle at reltol 1e-3 in place of the configuration's 1e-4; the 0.05 ns print step, which is
+       also the step ceiling, then sets the steps (42953 data rows against 47775)
+     - 13.5 against 17.5 min of wall time at tt_1v20_27c, eight runs on eight cores
+     - settle_ns 24.054 against 24.106 ns (each of the four steps within 0.06 ns)
+   * - The model bench converts its 29 records four at a time (loopmodel::run_all)
+     - The records in 1.1 min in place of about 4 min; the int2 feedback fault, which reruns the model
+       bench at ff_1v26_85c after all else, ends that much sooner
+     - The same figures to the printed digit
+   * - Not taken: the network transient of ota1, ota2, noise and the block runs at reltol 1e-3
+     - 4.7 against 7 min for the noise bench, 5 against 7 for ota1, at tt_1v20_27c
+     - The same gain, noise and anchors, but int2's summing nodes still drift 0.8 mV a cycle at the end
+       (0.16 mV at 1e-4) and sit 2.2 mV lower: the held analyses would anchor to a less settled state
 

@@ -364,7 +364,9 @@ below it, and each net's tracks meet on metal4 spines. The unit array (22 x 6 pl
 16 Cf1 columns, with the 16 DAC units in the middle four columns) sits above the rows; its p and n halves
 mirror about the horizontal axis. OTA pairs are split ABBA, with a dummy finger at each end of the input
 pair. The output compensation pair (C5, C6) sits in the capacitor stack beside the array. The core
-covers 118,510 um^2, and its extraction holds 235 MOS fingers, 140 cmim and one rppd.
+covers 118,510 um^2, and its extraction holds 235 MOS fingers, 140 cmim and one rppd. The benches
+simulate it with parallel devices merged and shorted dummies dropped, 131 MOS and 26 cmim
+(layout/reduce.tcl, doc/cpu_budget.rst).
 
 .. list-table::
    :header-rows: 1

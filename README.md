@@ -9,7 +9,9 @@ unit mismatch from the bitstream.
 
 Everything is built from sg13_lv MOS, cap_cmim and rppd at 1.14 to 1.26 V and -40 to 85 C. The first
 integrator's core (OTA1, Cf1, its switches, the sixteen DAC units and the input bootstraps) is drawn in
-Magic and signed off as the cell frontend; every bench that holds it simulates its extracted netlist.
+Magic and signed off as the cell frontend; every bench that holds it simulates its extracted netlist,
+Magic's extraction with parallel fingers merged and shorted dummies dropped (`make extraction`,
+layout/reduce.tcl).
 
 ```
  vinp/vinn ─►[ int1: OTA1, Cf1 4 pF ]─x1─►[ int2: OTA2, Cf2 200 fF ]─y─►[ flash: 8 StrongARM + rppd ladder ]

@@ -58,7 +58,8 @@ The figures of every row of the specification, at each corner, with their source
 made them, are in the table below. Source "model" means the real-number model of the loop in Icarus,
 whose parameters come from block simulations at the same corner (OTA gain, swing and crossover, the
 ladder taps, the in-band noise estimate, and the unit capacitors of the extracted core with their
-wiring couplings). "Extracted" means a bench that simulates the extraction of the drawn core.
+wiring couplings). "Extracted" means a bench that simulates the extraction of the drawn core (Magic's, with
+parallel devices merged and shorted dummies dropped).
 
 Key figures of the model, from the model benches of the CI run of commit 8182727 (the same figures as
 those of the earlier run of bd801b1, whose model benches took their parameters from separate block
