@@ -398,3 +398,20 @@ Two more cuts went in with the reduced core:
      - The same gain, noise and anchors, but int2's summing nodes still drift 0.8 mV a cycle at the end
        (0.16 mV at 1e-4) and sit 2.2 mV lower: the held analyses would anchor to a less settled state
 
+
+The CI run of commit 40b8a7e, with these cuts and every level at reltol 2e-3 with 2 ns, was stopped by
+hand after 76 min. Up to then: ota1 and ota2 took 13 to 14 min at each corner (17 to 19 min in the run
+of 8182727), the frontend configuration 28 min (45), the model benches 18 min (26), and each level job
+had 38.5 min of CPU in 74 min of wall time beside about fourteen runs on eight cores. The 0 V level at
+ss_1v14_m40c stopped with a time step too small at 3.71761 us after 29 min (section "Stalls") and ran
+again at 1 ns; by our count of the CPU still needed, that level would have ended near 124 min and the
+faults after it near 132 min, over the two hours. Since ngspice repeats the stall, mod_dc now starts
+that one level at the 1 ns ceiling (a short run at ss_1v14_m40c checked that it does), which stands in
+until the stalls' cause is found.
+
+The CI run of commit 0b3455d took 6975 s (116 min) on eight cores, 225 s inside the two hours and
+26 min over the 90 we aim for. No level stalled. The nine level jobs ran from the start to 108 min,
+85700 to 93800 timepoints each in 6174 to 6482 s of wall time (the 0 V level at ss_1v14_m40c at 1 ns
+took the most timepoints); the frontend configuration took 32 min beside them, and the faults 7 min
+after them. So the level jobs still set the CI time, and the ways on are finding the stalls' cause, so that
+the levels can run at reltol 5e-3 (36% fewer timepoints), or fewer PSP evaluations in the whole loop.

@@ -606,14 +606,25 @@ figure, printed with a known value, must reach its model parameter) and holds a 
 (tests/cases/low_gain.txt, from the model through scripts/low_gain_case.tcl), which an ideal model fails
 on the mean code and the model with the case's gains passes.
 
-In the CI run of 8182727 the mean codes agree to 0.098% at worst and the held int1 peaks to 2.02%, but
-int2's held peak missed its 10% at ff_1v26_85c: 10.34% (6.49% at tt, 3.70% at ss). At -0.4 V the
-transistors hold y at 259.3 mV and the model at 286.8 mV; at +0.4 V 266.4 against 288.5 mV. At tt the
-model is high by the same sign (270.7 against 288.4 mV), at ss it is not. The model's int2 is linear up
-to OTA2's measured linear swing, and the transistors' y is about 8% smaller at the corners where OTA2's
-gain is lowest (48.4 dB at tt), so we suspect a charge loss that grows with y, such as OTA2's gain
-falling with its output or its input pair's capacitance, which the model leaves out. The row stays in
-signoff/pending with this figure until the model's int2 is mended; no attempt has been made yet.
+In the CI run of 8182727 int2's held peak missed its 10% at ff_1v26_85c (10.34%), with the levels
+mostly at reltol 5e-3. In the CI run of 0b3455d, every level at reltol 2e-3 on the reduced extraction,
+the mean codes agree to 0.098% at worst, the held int1 peaks to 1.96% and the held int2 peaks to 3.12,
+3.70 and 8.99% at tt, ss and ff: all met, with 1% to spare at ff, where the model holds y at 286.8 mV and
+the transistors at 267.8 mV (-0.4 V).
+
+We looked for the cause in that run's waveforms. A least-squares fit of y at each phase 1 on the
+previous cycle's y, x1 and code reproduces the transistors' y to 0.004 to 0.17 mV rms, and its
+coefficients are the model's within 1 to 2%: y is kept at 0.987 to 0.994 a cycle (the model's leak,
+0.992 at tt), x1 enters with 1.95 to 1.97 (2 times the model's scale of 0.989) and the DAC with 0.98 to
+0.99 of its unit. So int2 itself is not the difference. The quantizer is: reading which y gave which code,
+the comparators at +-218.75 mV trip near +-210 mV at tt and near +-195 to +-202 mV at ff, but at their
+taps at ss (219 and -217 mV), while the comparator benches find a mean offset of about 1 mV there. With
+thresholds 4 to 8% inside the taps the loop keeps y that much lower, which is the agreement's figure at
+each corner (3.1, 3.7 and 9.0%). Something in the loop moves the outer comparators' trip points inward,
+most at the fast corner: the OTA2 output and the taps as the comparators' sources while eight of them
+regenerate, or y's motion at the decision. The model takes its thresholds from the taps; a block run of
+the quantizer as the loop drives it would give it the trip points instead. The row holds for now, with
+little margin at ff.
 
 Planted fault
 .............
@@ -625,8 +636,9 @@ doubles both of int2's coefficients, y clips at OTA2's swing and SNDR falls to 4
 Limits and targets still missed
 -------------------------------
 
-Every locked row of the three sign-off corners is met on the extracted core, and so are the project
-rows but int2_peak_agree at ff_1v26_85c (above, Agreement with the transistors). The
+Every locked row of the three sign-off corners is met on the extracted core, and so is every project
+row in the CI run of 0b3455d, int2_peak_agree at ff_1v26_85c with 1% to spare (above, Agreement with
+the transistors). The
 first cut's misses (ota1_gain 54.66 dB, ota1_swing 398.8 mV and noise 62.8 uV at ff_1v26_85c) were
 closed by the redesign above, and OTA1's swing at the hot low-supply crossings by the bias change in
 doc/crossings.rst. What remains are design targets, which no row holds:
@@ -646,3 +658,7 @@ doc/crossings.rst. What remains are design targets, which no row holds:
      - 69.02 dB at ff_1v26_85c (70.24 and 70.38 dB at tt and ss), model benches of the CI runs of bd801b1 and 8182727
      - The in-band noise (47.5 uV at ff against the ideal loop's 27.5 uV of quantization noise) sets it;
        the locked 66 dB row is met.
+   * - CI within 90 min on eight cores
+     - 116 min, the CI run of 0b3455d
+     - The nine whole-loop level jobs set it, about 60 min of CPU each (doc/cpu_budget.rst); level
+       jobs at reltol 5e-3 would save a third of that if the stalls at logic events were mended.

@@ -51,8 +51,9 @@ No limit was eased. A second reading of the plan later added cases C1 and C2.
      - Three concurrent single-thread ngspice jobs, one per level, each from reset. Faults aim at block
        benches.
      - ``make loop8`` (8 whole-loop cycles at typical) and the CI runs, recorded in doc/cpu_budget.rst. A
-       level job takes 45 to 55 min of CPU in CI, against the plan's 15 min, and the whole CI run of
-       8182727 took 143 min, over the two hours that CI allows; the mod_dc rows are met.
+       level job takes about 60 min of CPU, against the plan's 15 min, and 103 to 108 min of wall time in
+       CI; the whole CI run of 0b3455d took 116 min, inside the two hours that CI allows and over the
+       plan's 90 (8182727: 143 min, with a stalled level run again); the mod_dc rows are met.
    * - R5
      - The ladder's current through the bench's 50 ohm sources lowers the reference by over 1%.
      - medium

@@ -31,16 +31,16 @@ Cf2 = 200 fF.
 doc/datasheet.md holds every row of the specification with its limit, its figure at each corner, its
 source (model, schematic or extracted) and the run that made it, with the plots, the operating
 conditions and the tester's procedure for the test mode. Its rows table comes from the CI run of
-commit 8182727 (`.ci/run` in a fresh clone on eight cores, 2026-12-21).
+commit 0b3455d (`.ci/run` in a fresh clone on eight cores, 2026-12-22).
 
-That run ended as follows. signoff/frontend.toml: SIGNOFF PASS (DRC, LVS, pex, lock, the layout fault;
-core_settle 24.11, 24.38 and 23.90 ns at tt, ss and ff). signoff/datsam.toml: every locked row met,
-the planted faults caught, and one project row missed, int2_peak_agree at ff_1v26_85c (10.34% against
-at most 10%); it is now the one entry of signoff/pending, so the same tree gives SIGNOFF OPEN. The
-stretch row sndr_stretch, which gates nothing, gave 69.02 dB at ff_1v26_85c against 70. The run
-took 143 min (8598 s), more than the two hours that CI allows: two of the nine level jobs stopped with a time step
-too small at reltol 5e-3 and ran again at 2e-3, one of them after 53 min (doc/cpu_budget.rst, "The
-two-hour limit"). mod_dc is back at reltol 2e-3 since, and no whole CI run of that tree has been made.
+That run took 116 min (6975 s), under the two hours that CI allows and over the 90 min we aim for
+(doc/cpu_budget.rst). signoff/frontend.toml: SIGNOFF PASS (DRC, LVS, pex, lock, the layout fault;
+core_settle 24.05, 24.33 and 23.82 ns at tt, ss and ff). signoff/datsam.toml: every row met, locked
+and project, and the three planted faults caught; it ended SIGNOFF FAIL only because signoff/pending
+still listed int2_peak_agree, which that run met (8.99% at ff_1v26_85c, where the run of 8182727, with
+its levels at reltol 5e-3, gave 10.34%). The pending list is now empty, so the same figures give
+SIGNOFF PASS; no whole CI run of the tree with the empty list has been made. The stretch row
+sndr_stretch, which gates nothing, gave 69.02 dB at ff_1v26_85c against 70.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -49,11 +49,11 @@ two-hour limit"). mod_dc is back at reltol 2e-3 since, and no whole CI run of th
 | model.screen_margin_db (project row) | at least 6 | 12.30 | 12.90 | 12.13 | model |
 | mod_dc.gain_error_pct | at most 2 (tt) | 0.1826 | | | extracted core in the whole loop |
 | mod_dc.code_error_pct | at most 2 | 0.1220 | 0.0192 | 0.0977 | as above |
-| mod_dc.int1_peak_mv, int2_peak_mv | at most 400 | 251.67, 320.94 | 252.20, 345.94 | 252.51, 314.97 | as above |
-| mod_dc.power_mw | at most 2.6 | 0.9882 | 0.6547 | 1.4266 | as above |
+| mod_dc.int1_peak_mv, int2_peak_mv | at most 400 | 254.6, 330.2 | 252.9, 349.1 | 255.2, 316.7 | as above |
+| mod_dc.power_mw | at most 2.6 | 0.9883 | 0.6548 | 1.4264 | as above |
 | mod_dc.model_agree_pct | at most 0.5 | 0.0000 | 0.0977 | 0.0977 | model against the whole loop |
-| mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.83, 6.49 | 0.97, 3.70 | 2.02, **10.34** | as above |
-| int1_settle.settle_ns (core_settle) | at most 40 (30 stretch) | 24.11 | 24.38 | 23.90 | extracted core |
+| mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.77, 3.12 | 1.06, 3.70 | 1.96, 8.99 | as above |
+| int1_settle.settle_ns (core_settle) | at most 40 (30 stretch) | 24.05 | 24.33 | 23.82 | extracted core |
 
 The drawn core is shown below (doc/frontend_layout.png, made by `make layout-png`).
 
