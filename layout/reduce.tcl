@@ -89,9 +89,7 @@ proc reduce::netlist {text} {
             }
         }
         if {[dict exists $devices $key]} {
-            dict with devices $key {
-                set count [expr {$count + $m}]
-            }
+            dict set devices $key count [expr {[dict get $devices $key count] + $m}]
         } else {
             dict set devices $key [dict create name $name nets $nets model $model params $params count $m]
             lappend out [list device $key]
@@ -107,14 +105,14 @@ proc reduce::netlist {text} {
             lappend lines $value
             continue
         }
-        dict with devices $value {
-            set words [list $name {*}$nets $model]
-            foreach {key param} [dict remove $params m] {
-                lappend words $key=$param
-            }
-            if {$count != 1} {
-                lappend words m=[expr {$count == int($count) ? int($count) : $count}]
-            }
+        set device [dict get $devices $value]
+        set words [list [dict get $device name] {*}[dict get $device nets] [dict get $device model]]
+        foreach {key param} [dict remove [dict get $device params] m] {
+            lappend words $key=$param
+        }
+        set count [dict get $device count]
+        if {$count != 1} {
+            lappend words m=[expr {$count == int($count) ? int($count) : $count}]
         }
         lappend lines [join $words]
     }
