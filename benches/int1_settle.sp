@@ -50,13 +50,21 @@ xint2 x1p x1n yp yn s2p s2n s2p s2n vcm vrefp vrefn
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 int2
 
-* Reltol 1e-3 in place of the configuration's 1e-4: the 0.05 ns print step, which is also the step
-* ceiling, then sets the steps. At tt_1v20_27c the settling time moved from 24.106 to 24.054 ns and the
-* run took 23% less time (doc/cpu_budget.rst).
+* Reltol 1e-3 in place of the configuration's 1e-4: with steps of 0.05 ns the step size, not reltol, sets
+* the error. With a 0.05 ns ceiling throughout, the settling time at tt_1v20_27c moved from 24.106 to
+* 24.054 ns and the run took 23% less time (doc/cpu_budget.rst).
 .option reltol=1e-3
+* PACING
+* The settling time is read in phase 2 of cycles 16 to 19, from 1640 ns on. From there a 2 GHz sine on
+* a capacitor of its own, apart from the circuit, holds the steps to about 0.05 ns through the solver's
+* error control (median 0.043 ns), while before it the steps may grow to 0.5 ns. At tt_1v20_27c this
+* takes 15139 timepoints in place of 42953, and settle_ns is 24.043 ns against 24.054 ns with a 0.05 ns
+* ceiling throughout (doc/cpu_budget.rst).
+vpace pace 0 sin(0 1 2G 1640n)
+cpace pace 0 1n
 .control
 save v(x1p) v(x1n) v(p2)
-tran 0.05n 2100n
+tran 0.05n 2100n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -58,7 +58,7 @@ foreach file {int1 int2 quantizer dwa_logic datsam} {
     lappend files [file join $root spice $file.sp]
 }
 
-proc deck {level folder reltol ceiling} {
+proc deck {level folder reltol ceiling solver} {
     global env vdd files vrefp vrefn vcm period first_edge release stop vcosim
     set half [expr {$period / 2}]
     set lines [list "* mod_dc at $env(SIGNOFF_CORNER), input $level V" \
@@ -67,7 +67,7 @@ proc deck {level folder reltol ceiling} {
         lappend lines ".include \"$file\""
     }
     # The whole loop cannot fit its run time at the block benches' reltol of 1e-4 (doc/cpu_budget.rst).
-    lappend lines ".option method=gear reltol=$reltol" \
+    lappend lines [string trimright ".option method=gear reltol=$reltol $solver"] \
         "* SUPPLY AND REFERENCE" \
         "vsup vdd 0 $vdd" \
         "vrp vrefp_src 0 $vrefp" "rrp vrefp_src vrefp 50" \
@@ -126,17 +126,21 @@ proc text_of {path} {
 }
 
 # JOBS
-# One ngspice a level, all at once, each in its own folder, at reltol 2e-3 with a 2 ns step ceiling. A run
-# that stops with a time step too small is run again with a 1 ns ceiling, then 0.6 ns: the stalls met so
-# far sat at comparator events and depended on the step sequence, and a new sequence passed them.
-# reltol 5e-3 with 3 ns took 36% fewer timepoints, but on this tree two levels at ss_1v14_m40c stall
-# there, one of them after 8.2 us, and ngspice repeats a stall exactly (doc/cpu_budget.rst).
-set settings {{2e-3 2n} {2e-3 1n} {2e-3 0.6n}}
-# A level known to stall at the first setting on this tree starts at the next one, since ngspice repeats a
-# stall exactly and a stall late in a level costs a whole level's time again: at ss_1v14_m40c the 0 V level
-# stopped at 3.71761 us with the 2 ns ceiling (CI run of 40b8a7e, doc/cpu_budget.rst "Stalls"). This
-# stands in until the stalls' cause is mended; a change of the netlist can move them.
-set first_setting [dict create ss_1v14_m40c,0 1]
+# One ngspice a level, all at once, each in its own folder. A setting is {reltol ceiling solver}. The
+# first runs at reltol 5e-3 with a 3 ns step ceiling, KLU and gmin of 1e-11 S: 27% less time than reltol
+# 2e-3 with 2 ns, KLU 7% less than the sparse solver, and gmin of 1e-11 in place of 1e-12 passed the
+# stalls of the outer comparators' slow latches at ss_1v14_m40c in reset (doc/cpu_budget.rst, "Stalls");
+# 10 pA a junction is far below what moves a code. A run that stops with a time step too small is run
+# again at the next setting, from reltol 5e-3 with a 2.5 ns ceiling to the settings of the CI run of
+# 0b3455d (reltol 2e-3 with the sparse solver and the default gmin, 2 ns, then 1 ns), and the level fails
+# if the last one stalls too.
+set settings {{5e-3 3n {klu gmin=1e-11}} {5e-3 2.5n {klu gmin=1e-11}} {2e-3 2n {}} {2e-3 1n {}}}
+# A level known to stall at an earlier setting on this tree starts at a later one, since ngspice repeats a
+# stall exactly and a stall late in a level costs that much time again. In a run of mod_dc on this tree
+# +0.4 V stalled at the first setting at tt_1v20_27c (4.81739 us) and at ss_1v14_m40c (14.7142 us), and
+# both ran through at the second (doc/cpu_budget.rst, "Stalls"). A change of the netlist or of the
+# settings moves the stalls, so this is checked again then.
+set first_setting [dict create tt_1v20_27c,0.4 1 ss_1v14_m40c,0.4 1]
 set running 0
 array set status {}
 array set attempt {}
@@ -165,8 +169,8 @@ proc finished {level handle} {
     set stalled [regexp {Timestep too small} [text_of $log]]
     if {$stalled && $attempt($level) + 1 < [llength $settings]} {
         file rename -force $log $log.[incr attempt($level)]
-        lassign [lindex $settings $attempt($level)] reltol ceiling
-        puts "level $level: time step too small, run again at reltol $reltol with a ${ceiling}s step ceiling"
+        lassign [lindex $settings $attempt($level)] reltol ceiling solver
+        puts "level $level: time step too small, run again at reltol $reltol with a ${ceiling}s step ceiling [expr {$solver eq {} ? {and the defaults} : "and $solver"}]"
         launch $level
     }
     incr running -1
@@ -259,7 +263,7 @@ foreach level $levels {
     set held($level) [list [dsm::sampled_peak $table x1p x1n $held_first $period $held_count] \
         [dsm::sampled_peak $table yp yn $held_first $period $held_count]]
     set histogram($level) [loopmodel::histogram $codes]
-    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints in %s s at reltol %s, ceiling %s" \
+    puts [format "level %+.1f V: pin input %.5f V, reference %.5f V, mean code %.5f, corrected %.5f, ideal %.5f, first-window int1 input cm %.1f mV against vcmi %.1f mV, %s timepoints in %s s at reltol %s, ceiling %s, options {%s}" \
         $level $vin $vref $mean $fixed [dsm::ideal_code $vin $vref] [expr {1e3 * $incm}] [expr {1e3 * $vcmi}] $points $seconds \
         {*}[lindex $settings $attempt($level)]]
     puts "codes $level: $codes"

@@ -62,12 +62,14 @@ set status [catch {
     # SNDR AT -6 dBFS, AND AGAINST LEVEL
     set table [open [file join $folder sndr_levels.txt] w]
     puts $table "# level_dbfs sndr_db"
-    # The records run four at a time; each is one thread of Icarus.
+    # The records run nine at a time; each is one thread of Icarus. Nine make two batches of the 17
+    # test-mode records below, and the int2 feedback fault reruns this bench at the end of CI, when the
+    # other cores are idle.
     set levels {-80 -70 -60 -50 -40 -30 -20 -12 -6 -3 -2 -1}
     set runs [lmap level $levels {
         list sndr_[string map {- m} $level] [dict merge $base [dict create tone_amplitude [expr {$full * 10 ** ($level / 20.0)}]]]
     }]
-    foreach level $levels result [loopmodel::run_all $image $folder $runs] {
+    foreach level $levels result [loopmodel::run_all $image $folder $runs 9] {
         lassign $result codes
         set sndr [spectrum::sndr [spectrum::power $codes] $tone_bin $band]
         puts $table [format "%d %.2f" $level $sndr]
@@ -95,7 +97,7 @@ set status [catch {
     # A nominal chip in test mode, for the screen margin below.
     lappend runs [list screen_nominal [dict merge $base [dict create tmode 1 tone_amplitude [expr {0.8 * $full}] \
         counted_cycles $screen_counted tone_cycles $screen_bin]]]
-    set results [loopmodel::run_all $image $folder $runs]
+    set results [loopmodel::run_all $image $folder $runs 9]
     foreach k {0 1 2 3 4 5 6 7} {
         foreach mode {0 1} {
             lassign [lindex $results [expr {2 * $k + $mode}]] codes

@@ -130,23 +130,59 @@ Stalls
 ------
 
 Some level jobs stop with a time step too small, a stall that depends on the step sequence (the same
-deck run to another stop time, or with another step ceiling, passes the same point). mod_dc therefore
-runs such a level again with a step ceiling of 1 ns, then 0.6 ns, and fails if the third run stalls too.
+deck with another step ceiling passes the same point). mod_dc therefore
+runs such a level again at the next of its settings (reltol 5e-3 with a 2.5 ns ceiling, then the settings
+of the CI run of 0b3455d: reltol 2e-3 with 2 ns, then 1 ns), and fails if the last one stalls too.
 The stalls met so far sat at comparator events: decisions under the first cut's self-timed reset, and
 the end of a shared comparator-clock pulse, which stalled four of nine level jobs and was taken out
 (doc/design_notes.rst). With the comparators reset while clk is low, six level jobs at tt_1v20_27c and
 ss_1v14_m40c ran through without a stall.
 
-The stalls since then have one signature. In the CI run of 8182727 the 0 V level at ss_1v14_m40c
-(reltol 5e-3, 3 ns) stopped at 8.21772 us with a last step of 3.75e-21 s, and in the CI run of 40b8a7e
-the same level (reltol 2e-3, 2 ns) at 3.71761 us with a last step of 2.5e-21 s, both with ngspice's
-"cause unrecorded" (no node or device named). Both lie 7.6 to 7.7 ns after a rising clock edge, where the comparators' decisions reach the logic
-through the bridges, and the last step is a few units in the last place of the time there (six of
-4.2e-22 s at 3.7 us, two of 1.7e-21 s at 8.2 us). So the solver was asked to step to an event-driven
-breakpoint a rounding error away from the time it stood at: two logic events that should fall on the
-same instant differ in their last bits. The step ceiling and reltol only move the lottery, so the next
-cut looks for those two events (the adc_bridge band of the comparator outputs, the d_cosim delay and the
-bridges' delays are the candidates) rather than for another setting.
+The stalls since then have one signature, and it is not what we first read into it. In the CI run of
+8182727 the 0 V level at ss_1v14_m40c (reltol 5e-3, 3 ns) stopped at 8.21772 us with a last step of
+3.75e-21 s, and in the CI run of 40b8a7e the same level (reltol 2e-3, 2 ns) at 3.71761 us with a last
+step of 2.5e-21 s, both with ngspice's "cause unrecorded" (no node or device named), 7.6 to 7.7 ns after
+a rising clock edge. We took the tiny last step for a logic breakpoint a rounding error away. It is not:
+ngspice's smallest step is 1e-11 of the step ceiling (3e-20 s at 3 ns, 2e-20 s at 2 ns), and both last
+steps are an eighth of it. So Newton failed to converge at the smallest step, and the step was cut once
+more after that.
+
+A short reproducer showed where. At reltol 5e-3 with 3 ns and KLU, two of the three levels at
+ss_1v14_m40c stopped in reset, at 17.1 and 217 ns. The -0.4 V deck stops at 17.1167 ns after 20 s of
+CPU, whatever its stop time. There the logic is quiet (its last event came 5 ns earlier, every bridge
+input sits at a rail), and the nodes that move are the latch nodes of the outer comparators (xa and xb of
+comparators 0 and 7, then 1 and 6), still resolving 5 ns after phase 1 rose: in reset y is zero, the
+two mirrored comparators see the same overdrive, and at -40 C their latches flip slowly and at the same
+moment. We then tried, on that deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Outcome at 17.1 ns
+   * - ``resume`` after the stop, with or without another reltol
+     - no step is taken: ngspice does not resume an aborted transient
+   * - itl4 = 30 or 100 (Newton iterations a step, default 10)
+     - stops at the same point, so Newton does not just need more iterations
+   * - abstol = 1e-10
+     - nearly the same step sequence, stops at 17.1186 ns: the failure belongs to the circuit's state
+       there, not to one step sequence
+   * - gmin = 1e-10 or 1e-11 (default 1e-12)
+     - passes, with a timepoint at 17.1162 ns
+
+Short runs of 1.2 us (twelve cycles in reset) at ss_1v14_m40c and ten input levels from -0.4 to +0.4 V
+then stopped in 2 of 9 runs at the default gmin (17 and 914 ns; the tenth was not finished) and in none of
+10 at gmin = 1e-11. mod_dc therefore runs its levels at gmin = 1e-11. It adds 10 pS across each junction,
+10 pA at 1 V: on int2's 200 fF feedback capacitor that is at most a few tens of uV a cycle, which the loop
+takes up as an offset far below a code. The fallback ladder stays for stalls that remain.
+
+We also read ngspice's d_cosim. When an output comes more than one delay after its input, d_cosim cuts the
+analog step back to that input; else it hands the output on at once. A delay longer than the step ceiling
+would have removed the cuts, but then d_cosim hands on twice in one call when two inputs fall in one step,
+and the second hand-over drops the first one's change. With a 3.5 ns delay a sel line stayed low with all
+eight units asked for, from cycle 24 of a run at +0.4 V (doc/design_notes.rst), so the delay stays at 50
+ps, where sel held as many units as therm in every cycle of a 37-cycle run.
 
 Level jobs
 ----------
@@ -415,3 +451,53 @@ The CI run of commit 0b3455d took 6975 s (116 min) on eight cores, 225 s inside 
 took the most timepoints); the frontend configuration took 32 min beside them, and the faults 7 min
 after them. So the level jobs still set the CI time, and the ways on are finding the stalls' cause, so that
 the levels can run at reltol 5e-3 (36% fewer timepoints), or fewer PSP evaluations in the whole loop.
+The submitted CI run of the same tree (commit 1c07364) passed in 6563 s (109 min).
+
+Reltol 5e-3 again, KLU, gmin and a paced int1_settle
+----------------------------------------------------
+
+With the stalls understood as Newton failures at comparator latches (section "Stalls"), the level jobs
+start at reltol 5e-3 again. Measured on 37 cycles at +0.4 V (16 of reset), tt_1v20_27c, six to eight runs
+on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Timepoints, iterations
+     - CPU
+   * - reltol 2e-3, 2 ns ceiling (the setting of the CI run of 0b3455d)
+     - 20466, 78540
+     - 745 s
+   * - reltol 5e-3, 3 ns ceiling
+     - 13275, 57068
+     - 545 s
+   * - the same deck with a 3.5 ns d_cosim delay, sparse solver against KLU (the delay was not taken,
+       doc/design_notes.rst)
+     - 12752, 54413 and 12751, 53947
+     - 513 and 477 s
+
+So reltol 5e-3 with 3 ns takes 27% less time and KLU 7% less again. At reltol 5e-3 about 200 of the 263
+timepoints of a settled cycle fall within 5 ns after the clock's two edges, where the phase generator
+switches; the comparator decisions take about 20.
+
+int1_settle, in both configurations, ran its 2100 ns at a 0.05 ns ceiling, while it reads the settling
+time only in phase 2 of cycles 16 to 19. A 2 GHz sine on a capacitor of its own, from 1640 ns on, now
+holds the solver's steps there to a median of 0.043 ns through its error control, and before it the
+steps may grow to 0.5 ns. At tt_1v20_27c that took 15139 timepoints in place of 42953, and settle_ns came
+to 24.043 ns against 24.054 ns. Breakpoints every 50 ps in the same windows gave 24.645 ns, since every
+breakpoint sets the integration back to first order; a 1 GHz sine gave steps of 0.086 ns and 24.174 ns.
+
+A run of mod_dc at the three corners on this tree (``signoff sim``, nine level jobs and the three block
+runs on eight cores, with a few scratch runs beside them) ran seven levels through at reltol 5e-3 with
+3 ns, KLU and gmin of 1e-11, each in 55800 to 59100 timepoints and 2670 to 2840 s of wall time. Two
+stalled: +0.4 V at tt_1v20_27c at 4.81739 us and +0.4 V at ss_1v14_m40c at 14.7142 us, both with a last
+step of 3.75e-21 s, 4 to 7 ns after a rising clock edge. Run alone at the second setting (reltol 5e-3
+with 2.5 ns), both ran through: 59058 and 57246 timepoints. Since ngspice repeats a stall, mod_dc starts
+those two levels at the second setting (``first_setting``). At 5e-3 with 2 ns the ss level stopped in
+reset at 914.19 ns, the same instant at which one of the short gmin runs had stopped. At ff_1v26_85c that run gave model_agree 0.098%,
+int1_peak_agree 2% and int2_peak_agree 8.56% (8.99% at reltol 2e-3 in the CI run of 0b3455d).
+
+Not taken: the network transient of ota1, ota2, noise and the block runs with a 1 ns step ceiling in
+place of 0.5 ns took 12% less CPU (13483 against 16104 timepoints at tt_1v20_27c), too little to move
+every block figure for.

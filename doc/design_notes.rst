@@ -64,6 +64,18 @@ Whole loop
        reset added a group of events per comparator.
      - The comparator resets on its clock (27 devices, not 42), and mod_dc runs at reltol 2e-3 with a
        2 ns step ceiling: 544 timepoints and about 10 s a cycle at tt with two runs sharing the machine.
+   * - A d_cosim delay of 3.5 ns in place of 50 ps, meant to keep d_cosim from cutting analog steps back
+       (the stalls, doc/cpu_budget.rst), broke the loop: from cycle 24 of a scratch run at +0.4 V,
+       tt_1v20_27c, the code stayed at 8 while x1 rose 6 mV a cycle, because sel1 stayed low with all
+       eight comparators high.
+     - d_cosim hands an output on at once when it comes less than one delay after its input, so with a
+       delay longer than the step it does so for every input. When two inputs that each change an
+       output fall within one analog step, it hands on twice in one call, and the second hand-over
+       marks the outputs that the first one changed as unchanged, so that change is lost. At 50 ps a
+       late output makes d_cosim cut the step back to its input instead, and the next input is passed in
+       the next step.
+     - The delay stays at 50 ps (spice/dwa_logic.sp). At 50 ps the outputs follow the inputs in every
+       cycle of a scratch run at +0.4 V (sel holds as many units as therm in each phase 2).
 
 Blocks
 ------

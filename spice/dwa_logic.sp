@@ -13,6 +13,10 @@ adac [dc3 dc2 dc1 dc0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] [code3 code2 code1 code0 
 * The comparator outputs get a band instead, so a slow decision crossing mid-supply gives one event, not
 * a train of them that stalls the time step. They settle long before p2 falls.
 .model adcthm adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=50p fall_delay=50p)
+* d_cosim's delay stays short. With a delay longer than the analog step, d_cosim hands each output on
+* at once, and where two inputs that each change an output fall within one step, the second hand-over
+* clears the first one's change: at 3.5 ns a sel line stayed low with all eight units asked for
+* (doc/design_notes.rst, "Whole loop").
 .model dwa d_cosim simulation="./dwa_cosim.so" delay=50p
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .ends dwa_logic
