@@ -1,7 +1,7 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlists rtl layout extraction layout-png plots datasheet low-gain-case flow test signoff typical loop8 bench pending clean check
+.PHONY: all netlists rtl layout extraction layout-png plots schematics-png datasheet low-gain-case flow test signoff typical loop8 bench pending clean check
 
 all: netlists rtl layout extraction
 
@@ -30,13 +30,18 @@ PLOT_RUN ?= build/signoff/datsam/spec/model/tt_1v20_27c
 plots:
 	tclsh scripts/datasheet_plots.tcl $(PLOT_RUN) doc
 
-# Datasheet rows from the last signoff run of both configurations:
+# Datasheet pictures of the OTA1 and comparator schematics (needs rsvg-convert, from librsvg2-bin)
+schematics-png: netlists
+	tclsh scripts/schematic_png.tcl doc ota1 comp
+
+# Datasheet and README rows from the last signoff run of both configurations:
 # make datasheet RUN="CI run of commit abc1234, 2026-12-21"
 RUN ?= local signoff run in build/signoff, written at commit $(shell git describe --always --dirty)
 DATSAM_VALUES ?= build/signoff/datsam/spec/values.csv
 FRONTEND_VALUES ?= build/signoff/frontend/spec/values.csv
 datasheet:
 	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES)
+	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES) --out README.md
 
 # The model tests' recorded low-gain case
 low-gain-case:
@@ -76,12 +81,19 @@ clean:
 # Everything CI runs: build, measurement tests, every configuration, the pending list.
 check: test
 	@rm -rf build/check && mkdir -p build/check
-	@# The configurations run side by side, since the whole-modulator jobs set the wall time.
-	@for config in signoff/*.toml; do \
+	@# The configurations run side by side, since the whole-modulator jobs set the wall time. A sampler
+	@# records their CPU by bench meanwhile (doc/cpu_budget.rst).
+	@tclsh scripts/cpu_record.tcl watch . build/check/stop build/check/cpu.record & \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    name=$$(basename $$config .toml); \
 	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
-	done; wait
+	done; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    while [ ! -e build/check/$$(basename $$config .toml).status ]; do sleep 5; done; \
+	done; \
+	touch build/check/stop; wait
 	@failed=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    name=$$(basename $$config .toml); \
@@ -90,6 +102,7 @@ check: test
 	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU by bench, sampled"; tclsh scripts/cpu_record.tcl table build/check/cpu.record | tee build/check/cpu.txt; \
 	exit $$failed
 
 # Each block's shortest bench once at every crossing of the supply, temperature and
