@@ -163,6 +163,36 @@ dummies, and the input bootstraps:
 
 ![frontend layout](frontend_layout.png)
 
+## Circuits
+
+OTA1 is a folded cascode with a PMOS input pair. Its NMOS cascodes are gain boosted, each by a PMOS
+pair that holds its fold node at vfr, and its folding sinks take the switched-capacitor common-mode
+feedback. The cell takes only vbp from the bias cell and makes its own references from it: vsn at the
+sinks' density, vsp for the tail, top sources and booster tails, and vpc for the top-source cascodes.
+2 x 60 fF between the outputs narrows the band of thermal noise that phase 2 folds into the signal
+band. OTA2 has the same topology without the boosters. Both pictures below are the xschem sheets
+themselves, drawn by `make schematics-png`.
+
+![OTA1 schematic](ota1_schematic.png)
+
+Each of the eight comparators is a StrongARM latch with two NMOS input pairs, one on y and one on a
+pair of ladder taps, into one tail node, so that it decides the sign of y minus the tap difference.
+It resets while clk is low and decides on the rising edge. Inverter buffers, which load both latch
+nodes alike whatever the last decision was, drive a NOR latch that holds the result through phase 2.
+
+![comparator schematic](comp_schematic.png)
+
+The comparator departs from the textbook StrongARM in two places, both because its reference inputs
+come from the ladder's taps, whose source resistance is about 13 kohm:
+
+- The tail is an always-on weak NMOS (M0, 0.5/4 um, a few uA) in place of a clocked switch. A clocked
+  tail pulled a step of charge through the reference pair at every edge, which kicked the taps by up
+  to 250 mV, and a comparator read 1 at an input of -40 mV. The static tail costs a few uA a
+  comparator.
+- NMOS cascodes with their gates at vdd (M25, M26) sit between the input drains and the latch. They
+  hold the input drains still while the latch nodes fall, so that little of the decision couples back
+  into y and the taps.
+
 ## Test mode
 
 With tmode high, the DAC uses its units in thermometer order from unit 0, so a unit's error is no
