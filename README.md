@@ -42,18 +42,8 @@ its levels at reltol 5e-3, gave 10.34%). The pending list is now empty, so the s
 SIGNOFF PASS; no whole CI run of the tree with the empty list has been made. The stretch row
 sndr_stretch, which gates nothing, gave 69.02 dB at ff_1v26_85c against 70.
 
-| Figure | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| model.sndr_db at -6 dBFS | at least 66 (70 stretch) | 70.24 | 70.38 | 69.02 | model |
-| model.spur_rise_db | at least 10 | 14.83 | 17.07 | 15.13 | model |
-| model.screen_margin_db (project row) | at least 6 | 12.30 | 12.90 | 12.13 | model |
-| mod_dc.gain_error_pct | at most 2 (tt) | 0.1826 | | | extracted core in the whole loop |
-| mod_dc.code_error_pct | at most 2 | 0.1220 | 0.0192 | 0.0977 | as above |
-| mod_dc.int1_peak_mv, int2_peak_mv | at most 400 | 254.6, 330.2 | 252.9, 349.1 | 255.2, 316.7 | as above |
-| mod_dc.power_mw | at most 2.6 | 0.9883 | 0.6548 | 1.4264 | as above |
-| mod_dc.model_agree_pct | at most 0.5 | 0.0000 | 0.0977 | 0.0977 | model against the whole loop |
-| mod_dc.int1_peak_agree_pct, int2_peak_agree_pct (project rows) | at most 10 | 0.77, 3.12 | 1.06, 3.70 | 1.96, 8.99 | as above |
-| int1_settle.settle_ns (core_settle) | at most 40 (30 stretch) | 24.05 | 24.33 | 23.82 | extracted core |
+<!-- rows begin -->
+<!-- rows end -->
 
 The drawn core is shown below (doc/frontend_layout.png, made by `make layout-png`).
 
@@ -97,9 +87,10 @@ draws the core into build/layout, `make layout-png` redraws doc/frontend_layout.
 runs each block's shortest bench at the crossings of supply, temperature and passives (outside CI,
 doc/crossings.rst). `make flow` takes the DWA logic through the OpenROAD flow into build/flow and prints
 its worst slack and routing violations. After a signoff run, `make plots` draws the datasheet's plots
-from the model bench's run at tt_1v20_27c and `make datasheet RUN="..."` writes its table of rows
-(gnuplot is needed for the plots). `tclsh scripts/unit_weights.tcl NETLIST` prints the DAC units of an
-extracted core with their wiring couplings.
+from the model bench's run at tt_1v20_27c (gnuplot is needed), and `make datasheet RUN="..."` writes the
+table of rows into the datasheet and this README. `make schematics-png` draws the OTA1 and comparator
+sheets (xschem's SVG, turned into PNG by rsvg-convert from librsvg2-bin). `tclsh
+scripts/unit_weights.tcl NETLIST` prints the DAC units of an extracted core with their wiring couplings.
 
 ## Layout of the tree
 
