@@ -197,3 +197,14 @@ Nothing was simulated for that reading; the fixes below were.
        at most 10 mV: 2.12, 2.35 and 2.48 mV at tt, ss and ff on the extracted core (mod_dc with
        ``DATSAM_MOD_DC_CYCLES="16 1"``, 16 reset, 16 settle-in and one counted cycle at 0 V).
 
+   * - R31
+     - Every leaf schematic was a grid of devices joined by net labels, with no wires (ota1.sch: 38
+       devices, 0 wires), so a designer could not see a topology at review.
+     - medium
+     - OTA1 and the comparator are redrawn as wired sheets, signal flow from top to bottom with both
+       halves mirrored (ota1.sch 212 wires, comp.sch 115), and the datasheet shows both
+       (``make schematics-png``). The sorted netlist of each sheet is the same as before, so no figure
+       moved. Open: OTA2, int2in and the ladder, each redrawn when its block is drawn; the other leaf
+       sheets after them.
+     - The sheets as drawn (doc/ota1_schematic.png, doc/comp_schematic.png); ``make netlists`` and the
+       CI run that the README names.
