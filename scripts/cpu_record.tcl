@@ -1,7 +1,7 @@
 # CPU of a signoff run by configuration, bench and corner, sampled from /proc while it runs.
 #
 # tclsh scripts/cpu_record.tcl watch ROOT STOPFILE RECORD   samples until STOPFILE exists, writes RECORD
-# tclsh scripts/cpu_record.tcl table RECORD                 prints core-minutes by bench from RECORD
+# tclsh scripts/cpu_record.tcl table RECORD [ROOT]          prints core-minutes by bench from RECORD
 
 namespace eval cpurecord {
     variable ticks 100.0
@@ -62,6 +62,8 @@ proc cpurecord::attribute {root cwd} {
         set parts [file split [string range $cwd [expr {[string length $base] + 1}] end]]
         lassign $parts config group bench corner
         set config [lindex [split $config .] 0]
+        # mismatch samples run in CORNER_sample_N and count under their corner
+        regsub {_sample_\d+$} $corner "" corner
         set where [expr {$group eq "spec" ? [list $config $bench $corner] : [list $config $group ""]}]
     }
     if {$fault} {
@@ -131,7 +133,7 @@ proc cpurecord::sum {root lines} {
     return [lsort -index 3 -real -decreasing $rows]
 }
 
-proc cpurecord::table {record} {
+proc cpurecord::table {record root} {
     if {![file exists $record]} {
         error "cpu: no record $record"
     }
@@ -141,7 +143,6 @@ proc cpurecord::table {record} {
     if {[llength [lsearch -all -inline -not $lines ""]] == 0} {
         error "cpu: record $record is empty"
     }
-    set root [file normalize [file join [file dirname [info script]] ..]]
     set rows [cpurecord::sum $root $lines]
     set total 0.0
     puts [format "%-10s %-22s %-14s %9s %6s" config bench corner core-min runs]
@@ -163,17 +164,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             cpurecord::watch [file normalize [lindex $argv 1]] [lindex $argv 2] [lindex $argv 3]
         }
         table {
-            if {[llength $argv] != 2} {
-                puts stderr "cpu: table RECORD"
+            if {[llength $argv] ni {2 3}} {
+                puts stderr "cpu: table RECORD \[ROOT\]"
                 exit 1
             }
-            if {[catch {cpurecord::table [lindex $argv 1]} message]} {
+            # the root of the project that was recorded, this one unless given
+            set root [file normalize [expr {[llength $argv] == 3 ? [lindex $argv 2] : [file join [file dirname [info script]] ..]}]]
+            if {[catch {cpurecord::table [lindex $argv 1] $root} message]} {
                 puts stderr $message
                 exit 1
             }
         }
         default {
-            puts stderr "cpu: watch ROOT STOPFILE RECORD, or table RECORD"
+            puts stderr "cpu: watch ROOT STOPFILE RECORD, or table RECORD \[ROOT\]"
             exit 1
         }
     }

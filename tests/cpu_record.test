@@ -34,6 +34,10 @@ test where-1 {a bench run counts under its configuration, bench and corner} -bod
     cpurecord::attribute /p /p/build/signoff/datsam/spec/mod_dc/ss_1v14_m40c/level_0.4
 } -result {datsam mod_dc ss_1v14_m40c}
 
+test where-8 {mismatch samples count under their corner} -body {
+    cpurecord::attribute /p /p/build/signoff/datsam/spec/comp/ss_1v14_m40c_sample_39
+} -result {datsam comp ss_1v14_m40c}
+
 test where-2 {a signoff sim folder counts under its configuration} -body {
     cpurecord::attribute /p /p/build/signoff/datsam.sim.ota1/spec/ota1/tt_1v20_27c
 } -result {datsam ota1 tt_1v20_27c}
@@ -79,7 +83,7 @@ test sum-3 {a garbled record line fails} -body {
 } -returnCodes error -match glob -result {*garbled*}
 
 test table-1 {a missing record fails} -body {
-    cpurecord::table /nonexistent/cpu.record
+    cpurecord::table /nonexistent/cpu.record /p
 } -returnCodes error -match glob -result {*no record*}
 
 test watch-1 {a short watch of a busy child sees its CPU under its folder} -body {
