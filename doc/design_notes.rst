@@ -671,6 +671,27 @@ doc/crossings.rst. What remains are design targets, which no row holds:
      - The in-band noise (47.5 uV at ff against the ideal loop's 27.5 uV of quantization noise) sets it;
        the locked 66 dB row is met.
    * - CI within 90 min on eight cores
-     - 116 min, the CI run of 0b3455d
-     - The nine whole-loop level jobs set it, about 60 min of CPU each (doc/cpu_budget.rst); level
-       jobs at reltol 5e-3 would save a third of that if the stalls at logic events were mended.
+     - met: 41 min in the CI run of 828ef33 on this machine, after 116 min in the CI run of 0b3455d
+     - The nine whole-loop level jobs set it, about 57 min of CPU each at reltol 5e-3 with KLU
+       (doc/cpu_budget.rst).
+
+Schematic sheets
+----------------
+
+OTA1 and the comparator were redrawn with wires (R31 in doc/design_review.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The redrawn comparator moved comp_offset from 5.02 to 6.55 mV sigma at tt_1v20_27c and
+       comp_offset_low from 5.46 to 7.10 mV (CI run of 828ef33, against that of 0b3455d), with a netlist
+       whose sorted lines were unchanged.
+     - xschem writes the devices in the order of the sheet, and the kit draws each instance's mismatch in
+       instance order, so the same seeds fell on other devices: another draw of the same 40 samples.
+     - The devices keep their old order in both sheets, and each netlist is compared with the old one
+       byte for byte.
+

@@ -203,8 +203,9 @@ Nothing was simulated for that reading; the fixes below were.
      - medium
      - OTA1 and the comparator are redrawn as wired sheets, signal flow from top to bottom with both
        halves mirrored (ota1.sch 212 wires, comp.sch 115), and the datasheet shows both
-       (``make schematics-png``). The sorted netlist of each sheet is the same as before, so no figure
-       moved. Open: OTA2, int2in and the ladder, each redrawn when its block is drawn; the other leaf
+       (``make schematics-png``). Each sheet keeps its devices in their old order, so its netlist is the
+       same as before byte for byte and every figure, the seeded mismatch draws included, stays where it
+       was. Open: OTA2, int2in and the ladder, each redrawn when its block is drawn; the other leaf
        sheets after them.
      - The sheets as drawn (doc/ota1_schematic.png, doc/comp_schematic.png); ``make netlists`` and the
        CI run that the README names.

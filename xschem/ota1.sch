@@ -19,76 +19,76 @@ C {devices/ipin.sym} -2200 -420 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -2200 -400 0 0 {name=p13 lab=p2b}
 C {devices/iopin.sym} -2200 -380 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -2200 -360 0 0 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -560 0 0 {name=M8 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -560 0 0 {name=M1 l=1u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -640 -560 0 0 {name=l1 sig_type=std_logic lab=vsp}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -420 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 1 {name=M2 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -600 -490 0 0 {name=l2 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -640 -420 0 0 {name=l3 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} -540 -420 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 -300 0 0 {name=M6 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 0 {name=M3 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -510 -360 0 1 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -540 -300 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 -140 0 1 {name=M4 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -600 -220 0 0 {name=l7 sig_type=std_logic lab=fp}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 0 {name=M3 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -140 0 0 {name=M5 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -300 0 0 {name=l8 sig_type=std_logic lab=inn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -940 -560 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -300 0 0 {name=M6 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -960 -560 0 0 {name=l9 sig_type=std_logic lab=vsp}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1060 -420 0 0 {name=M32 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -780 -420 0 1 {name=M31 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 1 {name=M7 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -560 0 0 {name=M8 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} -980 -480 0 0 {name=l10 sig_type=std_logic lab=btp}
 C {devices/lab_pin.sym} -1080 -420 0 0 {name=l11 sig_type=std_logic lab=vfr}
 C {devices/lab_pin.sym} -980 -420 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -860 -420 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 -140 0 0 {name=M33 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -560 0 1 {name=M9 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -840 -140 0 0 {name=l14 sig_type=std_logic lab=vsn}
 C {devices/lab_wire.sym} -700 -300 0 1 {name=l15 sig_type=std_logic lab=gbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -560 0 1 {name=M9 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -420 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 -560 0 1 {name=l16 sig_type=std_logic lab=vsp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -420 0 1 {name=M11 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -490 0 1 {name=l17 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 640 -420 0 1 {name=l18 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 540 -420 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 1 {name=M7 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1600 -560 0 0 {name=M24 l=1u w=10.92u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 510 -360 0 0 {name=l20 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -140 0 0 {name=M5 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1560 -140 0 1 {name=M25 l=2u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -220 0 1 {name=l22 sig_type=std_logic lab=fn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 1 {name=M2 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1440 -140 0 0 {name=M26 l=2u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l23 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -560 0 1 {name=M38 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -560 0 0 {name=M27 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -560 0 1 {name=l24 sig_type=std_logic lab=vsp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -420 0 1 {name=M36 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -420 0 0 {name=M35 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1280 -140 0 0 {name=M28 l=2u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1280 -560 0 0 {name=M29 l=1u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 980 -480 0 1 {name=l25 sig_type=std_logic lab=btn}
 C {devices/lab_pin.sym} 1080 -420 0 1 {name=l26 sig_type=std_logic lab=vfr}
 C {devices/lab_pin.sym} 980 -420 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 -420 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -140 0 1 {name=M37 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -420 0 1 {name=M30 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 840 -140 0 1 {name=l29 sig_type=std_logic lab=vsn}
 C {devices/lab_wire.sym} 700 -300 0 0 {name=l30 sig_type=std_logic lab=gbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -560 0 0 {name=M1 l=1u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -1740 -150 0 1 {name=R1 w=0.5u l=144u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} -40 -560 0 0 {name=l31 sig_type=std_logic lab=vsp}
 C {devices/lab_pin.sym} 0 -470 0 1 {name=l32 sig_type=std_logic lab=ts}
 C {devices/lab_wire.sym} 0 -140 0 0 {name=l33 sig_type=std_logic lab=cmc}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -420 0 1 {name=M30 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 -370 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1800 -420 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -1740 -150 0 1 {name=R1 w=0.5u l=144u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 -230 2 1 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1740 -300 0 0 {name=l35 sig_type=std_logic lab=vfr}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1600 -560 0 0 {name=M24 l=1u w=10.92u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -460 0 0 {name=C3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1620 -560 0 0 {name=l36 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1560 -140 0 1 {name=M25 l=2u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -140 2 1 {name=C4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1580 -400 0 1 {name=l37 sig_type=std_logic lab=vsn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -560 0 0 {name=M27 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1440 -140 0 0 {name=M26 l=2u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=C5 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -200 2 1 {name=C6 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1420 -400 0 1 {name=l38 sig_type=std_logic lab=vsp}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1280 -560 0 0 {name=M29 l=1u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1280 -140 0 0 {name=M28 l=2u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -780 -420 0 1 {name=M31 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1060 -420 0 0 {name=M32 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1260 -400 0 1 {name=l39 sig_type=std_logic lab=vpc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -560 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -560 2 1 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -560 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -560 2 1 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 -140 0 0 {name=M33 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -940 -560 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -420 0 0 {name=M35 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -420 0 1 {name=M36 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -560 0 0 {name=l40 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2460 -560 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2640 -560 0 0 {name=l42 sig_type=std_logic lab=p1b}
@@ -99,18 +99,18 @@ C {devices/lab_pin.sym} 3200 -560 0 0 {name=l46 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 3300 -560 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3320 -610 0 1 {name=l48 sig_type=std_logic lab=vcm}
 C {devices/lab_wire.sym} 2540 -510 0 1 {name=l49 sig_type=std_logic lab=ap}
-C {sg13g2_pr/cap_cmim.sym} 2800 -460 0 0 {name=C3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -350 2 1 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -140 0 1 {name=M37 l=2u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -560 0 1 {name=M38 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2640 -350 0 0 {name=l50 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2740 -350 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -350 2 1 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -560 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -350 0 0 {name=l52 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 3020 -350 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2740 -400 0 0 {name=l54 sig_type=std_logic lab=bp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -560 2 1 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -40 2 1 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -40 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -40 2 1 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -40 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -350 2 1 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -40 0 0 {name=l55 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2460 -40 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2640 -40 0 0 {name=l57 sig_type=std_logic lab=p1b}
@@ -121,20 +121,20 @@ C {devices/lab_pin.sym} 3200 -40 0 0 {name=l61 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 3300 -40 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3320 10 0 1 {name=l63 sig_type=std_logic lab=vcm}
 C {devices/lab_wire.sym} 2540 -90 0 1 {name=l64 sig_type=std_logic lab=an}
-C {sg13g2_pr/cap_cmim.sym} 2800 -140 2 1 {name=C4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -250 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -560 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2640 -250 0 0 {name=l65 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2740 -250 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -250 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -560 2 1 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -250 0 0 {name=l67 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 3020 -250 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 2740 -200 0 0 {name=l69 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 3040 -300 0 1 {name=l70 sig_type=std_logic lab=vsn}
-C {sg13g2_pr/cap_cmim.sym} 2300 -370 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2300 -230 2 1 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -40 2 1 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -40 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -300 0 0 {name=l71 sig_type=std_logic lab=cmc}
-C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=C5 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1900 -200 2 1 {name=C6 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -350 2 1 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -250 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -610 0 0 {name=l72 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1460 10 0 0 {name=l73 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -1820 -640 0 0 {name=l74 sig_type=std_logic lab=vdd}
