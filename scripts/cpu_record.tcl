@@ -73,35 +73,70 @@ proc cpurecord::attribute {root cwd} {
 }
 
 # WATCH
+# Where a process works for a bench: its SIGNOFF_DIR, which signoff hands to every command bench and which
+# its children inherit (the OpenROAD flow runs in the flow's own folder), or else its working folder.
+proc cpurecord::place {folder} {
+    set cwd [file readlink [file join $folder cwd]]
+    if {![catch {open [file join $folder environ]} handle]} {
+        fconfigure $handle -translation binary
+        set environment [split [read $handle] \0]
+        close $handle
+        set entry [lsearch -inline $environment SIGNOFF_DIR=*]
+        if {$entry ne ""} {
+            return [file join $cwd [string range $entry 12 end]]
+        }
+    }
+    return $cwd
+}
+
+# Every process below the watcher's parent (the shell that starts the configurations), and any other that
+# works in the project or in a fault's copy of it, is sampled once a second.
 proc cpurecord::watch {root stopfile record} {
+    set top [lindex [cpurecord::stat_fields [cpurecord::text_of /proc/[pid]/stat]] 1 1]
     set seen [dict create]
+    set family [dict create $top 1]
     while {![file exists $stopfile]} {
+        set processes [dict create]
         foreach folder [glob -nocomplain -directory /proc -types d {[0-9]*}] {
-            set pid [file tail $folder]
-            if {[catch {
-                set handle [open [file join $folder stat]]
-                set line [read $handle]
-                close $handle
-                set cwd [file readlink [file join $folder cwd]]
-            }]} {
+            if {![catch {cpurecord::stat_fields [cpurecord::text_of [file join $folder stat]]} parsed]} {
+                dict set processes [file tail $folder] $parsed
+            }
+        }
+        # parents are older than their children, so a few passes find every descendant
+        for {set pass 0} {$pass < 4} {incr pass} {
+            dict for {pid parsed} $processes {
+                if {[dict exists $family [lindex $parsed 1 1]]} {
+                    dict set family $pid 1
+                }
+            }
+        }
+        dict for {pid parsed} $processes {
+            lassign $parsed name fields
+            if {[catch {cpurecord::place [file join /proc $pid]} where]} {
                 continue
             }
-            lassign [cpurecord::stat_fields $line] name fields
-            if {[string first $root $cwd] != 0 && ![string match /var/tmp/signoff-* $cwd]} {
+            if {![dict exists $family $pid] && [string first $root $where] != 0
+                && ![string match /var/tmp/signoff-* $where]} {
                 continue
             }
             # a pid that is reused keeps the new process apart by its start time
-            set key "$pid [lindex $fields 19]"
-            dict set seen $key [list $name $cwd [cpurecord::seconds $fields]]
+            dict set seen "$pid [lindex $fields 19]" [list $name $where [cpurecord::seconds $fields]]
         }
         after 1000
     }
     set handle [open $record w]
     dict for {key entry} $seen {
-        lassign $entry name cwd seconds
-        puts $handle [list $key $name $cwd $seconds]
+        lassign $entry name where seconds
+        puts $handle [list $key $name $where $seconds]
     }
     close $handle
+}
+
+proc cpurecord::text_of {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # TABLE

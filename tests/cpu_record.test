@@ -86,14 +86,14 @@ test table-1 {a missing record fails} -body {
     cpurecord::table /nonexistent/cpu.record /p
 } -returnCodes error -match glob -result {*no record*}
 
-test watch-1 {a short watch of a busy child sees its CPU under its folder} -body {
+test watch-1 {a short watch sees a busy child under its folder} -body {
     set folder [file join [tcltest::temporaryDirectory] cpu_watch]
     file delete -force $folder
     file mkdir [file join $folder build signoff demo spec busy tt]
     set stop [file join $folder stop]
     set record [file join $folder record]
-    set busy [exec sh -c "cd [file join $folder build signoff demo spec busy tt] && exec timeout 3 sh -c 'while :; do :; done'" &]
-    after 1500
+    exec sh -c "cd [file join $folder build signoff demo spec busy tt] && exec timeout 4 sh -c 'while :; do :; done'" &
+    after 1000
     set watcher [open "|tclsh [file join [file dirname [info script]] .. scripts cpu_record.tcl] watch $folder $stop $record" r]
     after 2500
     close [open $stop w]
@@ -101,9 +101,30 @@ test watch-1 {a short watch of a busy child sees its CPU under its folder} -body
     set handle [open $record]
     set lines [split [read $handle] \n]
     close $handle
-    set row [lindex [cpurecord::sum $folder $lines] 0]
     file delete -force $folder
-    list [lrange $row 0 2] [expr {[lindex $row 3] > 1.0}]
-} -result {{demo busy tt} 1}
+    lmap row [cpurecord::sum $folder $lines] {
+        expr {[lindex $row 0] eq "demo" ? [list [lrange $row 0 2] [expr {[lindex $row 3] > 1.0}]] : [continue]}
+    }
+} -result {{{demo busy tt} 1}}
+
+test watch-2 {a child working outside the project counts under the SIGNOFF_DIR it inherited} -body {
+    set folder [file join [tcltest::temporaryDirectory] cpu_watch2]
+    file delete -force $folder
+    file mkdir [file join $folder elsewhere]
+    set stop [file join $folder stop]
+    set record [file join $folder record]
+    exec env SIGNOFF_DIR=[file join $folder build signoff demo spec flow none] sh -c "cd [file join $folder elsewhere] && exec timeout 4 sh -c 'while :; do :; done'" &
+    after 1000
+    set watcher [open "|tclsh [file join [file dirname [info script]] .. scripts cpu_record.tcl] watch $folder $stop $record" r]
+    after 2500
+    close [open $stop w]
+    close $watcher
+    set handle [open $record]
+    set lines [split [read $handle] \n]
+    close $handle
+    set rows [cpurecord::sum $folder $lines]
+    file delete -force $folder
+    lmap row $rows { expr {[lindex $row 0] eq "demo" ? [lrange $row 0 2] : [continue]} }
+} -result {{demo flow none}}
 
 cleanupTests
