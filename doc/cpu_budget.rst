@@ -501,3 +501,120 @@ int1_peak_agree 2% and int2_peak_agree 8.56% (8.99% at reltol 2e-3 in the CI run
 Not taken: the network transient of ota1, ota2, noise and the block runs with a 1 ns step ceiling in
 place of 0.5 ns took 12% less CPU (13483 against 16104 timepoints at tt_1v20_27c), too little to move
 every block figure for.
+
+CPU by bench in CI
+------------------
+
+make check now records the CPU of every process that the configurations start
+(scripts/cpu_record.tcl). A sampler reads /proc once a second and places each process by the
+SIGNOFF_DIR it inherited, or by its working folder, so a level job counts under mod_dc at its corner
+and the OpenROAD run under flow. It misses the last second of each process, and .ci/run prints the
+exact total from the shell's own account (``times``) beside it.
+
+The CI run of commit 07ab967 (``.ci/run`` in a fresh clone, empty HOME, eight cores, nothing else
+running) took 2406 s (40 min) and 283.0 core-min (281.8 user, 1.2 system), of which the sampler placed
+279.8. Both configurations ended SIGNOFF PASS. In core-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+   * - mod_dc (nine level jobs and the agreement's block runs)
+     - 55.3
+     - 54.8
+     - 55.9
+   * - comp, 40 samples
+     - 11.4
+     - 12.3
+     -
+   * - comp_low, 40 samples
+     - 8.6
+     - 6.9
+     -
+   * - model
+     - 4.6
+     - 4.8
+     - 4.5
+   * - int1_settle (datsam)
+     - 3.1
+     - 3.0
+     - 2.8
+   * - int1_settle (frontend)
+     - 3.2
+     - 3.2
+     - 3.2
+   * - ota1, and at ff 1.14 V and ss 85 C
+     - 2.8
+     - 2.9, 2.2
+     - 2.9, 2.3
+   * - ota2, and at ff 1.14 V and ss 85 C
+     - 2.8
+     - 3.0, 2.1
+     - 2.6, 2.2
+   * - noise
+     - 2.3
+     - 2.3
+     - 2.3
+   * - sample, bias
+     - 0.7
+     - 0.7
+     - 0.7
+   * - unit_match, 8 samples
+     - 0.5
+     -
+     -
+   * - flow, logic (no corners)
+     - 1.0
+     -
+     -
+
+The faults took 4.8 core-min (most of it the int2 feedback fault's model run at ff_1v26_85c), frontend's
+DRC, LVS and layout fault 0.4, and make, signoff and the tests in the project's root 1.0.
+
+Against the plan's budget items, measured on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan, d3d58e6 (items estimated)
+     - 07ab967, measured
+     - Budget with the whole modulator drawn
+   * - whole-loop level jobs, with mod_dc's block runs
+     - about 135
+     - 165.9
+     - 190
+   * - block benches, network runs and mismatch samples
+     - about 75
+     - 83.3
+     - 110
+   * - model, its three corners and the faults
+     - about 25
+     - 18.7
+     - 40
+   * - drawn-block configurations
+     - about 10
+     - 10.0
+     - 35
+   * - logic: benches and the OpenROAD flow
+     - about 5
+     - 1.0
+     - 25
+   * - total
+     - 249
+     - 283.0 (279.8 placed)
+     - 400
+
+The plan's 249 core-min and 35 min come from the CI run of d3d58e6 on another machine. The tree of
+07ab967 simulates the same netlists (the redrawn OTA1 and comparator sheets give the same netlists byte
+for byte), so this machine is about 14% slower than that one, and the budget scales with it
+(455 core-min here). The whole-loop item takes 87% of its 190 core-min, or 77% of it scaled to this
+machine, before int2core and flash add their extractions.
+
+The first CI run of the redrawn sheets (commit 828ef33, before the devices got their old order back)
+took 2454 s and 291.7 core-min on this machine, with mod_dc at 171.2 core-min, of which the nine level
+jobs took 161.3 and the agreement's block runs 10.0. Its sampler did not yet follow SIGNOFF_DIR, so it
+put the flow and the model's conversions outside any bench.
