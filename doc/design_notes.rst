@@ -671,9 +671,9 @@ doc/crossings.rst. What remains are design targets, which no row holds:
      - The in-band noise (47.5 uV at ff against the ideal loop's 27.5 uV of quantization noise) sets it;
        the locked 66 dB row is met.
    * - CI within 90 min on eight cores
-     - met: 41 min in the CI run of 828ef33 on this machine, after 116 min in the CI run of 0b3455d
-     - The nine whole-loop level jobs set it, about 57 min of CPU each at reltol 5e-3 with KLU
-       (doc/cpu_budget.rst).
+     - met: 40 min in the CI run of 07ab967, after 116 min in the CI run of 0b3455d
+     - The nine whole-loop level jobs set it, about 18 min of CPU each at reltol 5e-3 with KLU
+       (doc/cpu_budget.rst, "CPU by bench in CI").
 
 Schematic sheets
 ----------------
