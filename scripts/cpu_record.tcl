@@ -172,9 +172,7 @@ proc cpurecord::table {record root} {
     if {![file exists $record]} {
         error "cpu: no record $record"
     }
-    set handle [open $record]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [cpurecord::text_of $record] \n]
     if {[llength [lsearch -all -inline -not $lines ""]] == 0} {
         error "cpu: record $record is empty"
     }

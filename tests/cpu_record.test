@@ -86,13 +86,11 @@ test table-1 {a missing record fails} -body {
     cpurecord::table /nonexistent/cpu.record /p
 } -returnCodes error -match glob -result {*no record*}
 
-test watch-1 {a short watch sees a busy child under its folder} -body {
-    set folder [file join [tcltest::temporaryDirectory] cpu_watch]
-    file delete -force $folder
-    file mkdir [file join $folder build signoff demo spec busy tt]
+# Runs the watcher for 2.5 s over folder while the busy children already started run, and returns the
+# lines of its record.
+proc watch_record {folder} {
     set stop [file join $folder stop]
     set record [file join $folder record]
-    exec sh -c "cd [file join $folder build signoff demo spec busy tt] && exec timeout 4 sh -c 'while :; do :; done'" &
     after 1000
     set watcher [open "|tclsh [file join [file dirname [info script]] .. scripts cpu_record.tcl] watch $folder $stop $record" r]
     after 2500
@@ -101,6 +99,15 @@ test watch-1 {a short watch sees a busy child under its folder} -body {
     set handle [open $record]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
+
+test watch-1 {a short watch sees a busy child under its folder} -body {
+    set folder [file join [tcltest::temporaryDirectory] cpu_watch]
+    file delete -force $folder
+    file mkdir [file join $folder build signoff demo spec busy tt]
+    exec sh -c "cd [file join $folder build signoff demo spec busy tt] && exec timeout 4 sh -c 'while :; do :; done'" &
+    set lines [watch_record $folder]
     file delete -force $folder
     lmap row [cpurecord::sum $folder $lines] {
         expr {[lindex $row 0] eq "demo" ? [list [lrange $row 0 2] [expr {[lindex $row 3] > 1.0}]] : [continue]}
@@ -111,17 +118,8 @@ test watch-2 {a child working outside the project counts under the SIGNOFF_DIR i
     set folder [file join [tcltest::temporaryDirectory] cpu_watch2]
     file delete -force $folder
     file mkdir [file join $folder elsewhere]
-    set stop [file join $folder stop]
-    set record [file join $folder record]
     exec env SIGNOFF_DIR=[file join $folder build signoff demo spec flow none] sh -c "cd [file join $folder elsewhere] && exec timeout 4 sh -c 'while :; do :; done'" &
-    after 1000
-    set watcher [open "|tclsh [file join [file dirname [info script]] .. scripts cpu_record.tcl] watch $folder $stop $record" r]
-    after 2500
-    close [open $stop w]
-    close $watcher
-    set handle [open $record]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [watch_record $folder]
     set rows [cpurecord::sum $folder $lines]
     file delete -force $folder
     lmap row $rows { expr {[lindex $row 0] eq "demo" ? [lrange $row 0 2] : [continue]} }
