@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Ci2: samples x1 with the eight 25 fF DAC units, so (200 + 200)/Cf2 = 2} 0 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=CP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {Ci2: eight 25 fF units, beside the eight DAC units, so x1 sees (200 + 200)/Cf2 = 2} 0 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=CP model=cap_cmim w=4.03u l=4.03u m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -290 0 0 {name=l1 lab=topp}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l2 lab=bp}
-C {sg13g2_pr/cap_cmim.sym} 200 -260 0 0 {name=CN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -260 0 0 {name=CN model=cap_cmim w=4.03u l=4.03u m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -290 0 0 {name=l3 lab=topn}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l4 lab=bn}
 T {bootstrapped x1 switches, 1u: 0.5 kohm on 200 fF} 0 -140 0 0 0.2 0.2 {}

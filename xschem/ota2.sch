@@ -17,8 +17,9 @@ C {devices/ipin.sym} -400 -20 0 0 {name=p10 lab=p1}
 C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=p1b}
 C {devices/ipin.sym} -400 20 0 0 {name=p12 lab=p2}
 C {devices/ipin.sym} -400 40 0 0 {name=p13 lab=p2b}
-C {devices/iopin.sym} -400 60 0 0 {name=p14 lab=vdd}
-C {devices/iopin.sym} -400 80 0 0 {name=p15 lab=vss}
+C {devices/iopin.sym} -400 60 0 0 {name=p16 lab=cmc}
+C {devices/iopin.sym} -400 80 0 0 {name=p14 lab=vdd}
+C {devices/iopin.sym} -400 100 0 0 {name=p15 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l17 lab=vbp}
