@@ -1,6 +1,12 @@
 CONFIG := signoff/datsam.toml
 CORNER ?= tt_1v20_27c
 
+# Tool locations, as .ci/run sets them
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT FLOW_HOME PYTHON_EXE
+
 .PHONY: all netlists rtl layout extraction layout-png plots schematics-png datasheet low-gain-case flow test signoff typical loop8 bench pending clean check
 
 all: netlists rtl layout extraction
