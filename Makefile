@@ -17,19 +17,22 @@ netlists:
 rtl:
 	tclsh scripts/rtl.tcl
 
-# Drawn core: Magic writes the GDS, then the rppd bodies get their EXTBlock.
+# Drawn cells: Magic writes each GDS, then the rppd bodies get their EXTBlock.
+DRAWN := frontend int2core
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/frontend.tcl > build/layout/magic.log 2>&1
-	test -s build/layout/frontend.gds || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/frontend.gds
+	for cell in $(DRAWN); do \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$cell.tcl > build/layout/$$cell.log 2>&1; \
+	    test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	    $(PYTHON_EXE) layout/extblock.py build/layout/$$cell.gds || exit 1; \
+	done
 
-# The core's extraction for simulation: Magic's, through signoff, with parallel fingers merged
-# (layout/reduce.tcl). The configurations name it as the core's extracted netlist. A layout fault builds
+# The drawn cells' extraction for simulation: Magic's, through signoff, with parallel fingers merged
+# (layout/reduce.tcl). The configurations name it as each cell's extracted netlist. A layout fault builds
 # with make layout alone, so that its mismatch is left to signoff's own LVS.
 extraction: layout
-	signoff extract layout/extract.toml frontend
-	tclsh layout/reduce.tcl build/extracted/frontend.spice build/layout/frontend.spice
+	signoff extract layout/extract.toml $(DRAWN)
+	for cell in $(DRAWN); do tclsh layout/reduce.tcl build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
 
 # Datasheet plots from the model bench of the last signoff run at the typical corner
 PLOT_RUN ?= build/signoff/datsam/spec/model/tt_1v20_27c
@@ -54,7 +57,7 @@ low-gain-case:
 	tclsh scripts/low_gain_case.tcl
 
 layout-png: layout
-	$(PYTHON_EXE) layout/frontend_png.py build/layout/frontend.gds doc/frontend_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # DWA logic through the OpenROAD flow: worst slack at its slow and fast corners, routing violations.
 flow:

@@ -1,4 +1,4 @@
-# Generates doc/frontend_layout.png, the plot of the drawn core, from its GDS.
+# Draws a layout plot for the datasheet from a cell's GDS.
 import sys
 import klayout.db as db
 import klayout.lay as lay
