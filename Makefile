@@ -119,3 +119,25 @@ check: test
 .PHONY: crossings
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# The level jobs' solver setting against reltol 1e-3 on one whole level at each corner, outside CI, with
+# a whole mod_dc run on the same tree as the reference:
+# make reltol-check REFERENCE=build/loop (which holds CORNER/spec/mod_dc/CORNER/level_0.4)
+CORNERS := tt_1v20_27c ss_1v14_m40c ff_1v26_85c
+RELTOL_LEVEL ?= 0.4
+.PHONY: reltol-check mod-dc-whole
+reltol-check: all
+	test -n "$(REFERENCE)" || { echo "reltol-check: give REFERENCE, the folder of a whole mod_dc run"; exit 1; }
+	mkdir -p build/reltol
+	for corner in $(CORNERS); do \
+	    DATSAM_MOD_DC_RELTOL="1e-3 $(RELTOL_LEVEL)" signoff sim $(CONFIG) mod_dc --corner $$corner --out build/reltol/$$corner > build/reltol/$$corner.log 2>&1 & \
+	done; wait
+	tclsh scripts/reltol_check.tcl $(foreach corner,$(CORNERS),$(REFERENCE)/$(corner)/spec/mod_dc/$(corner)/level_$(RELTOL_LEVEL) build/reltol/$(corner)/spec/mod_dc/$(corner)/level_$(RELTOL_LEVEL))
+
+# mod_dc whole at the three corners at once, outside CI, into build/loop
+mod-dc-whole: all
+	mkdir -p build/loop
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) mod_dc --corner $$corner --out build/loop/$$corner > build/loop/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "level\|mod_dc" build/loop/*/spec/mod_dc/*/command.log

@@ -141,6 +141,13 @@ set settings {{5e-3 3n {klu gmin=1e-11}} {5e-3 2.5n {klu gmin=1e-11}} {2e-3 2n {
 # both ran through at the second (doc/cpu_budget.rst, "Stalls"). A change of the netlist or of the
 # settings moves the stalls, so this is checked again then.
 set first_setting [dict create tt_1v20_27c,0.4 1 ss_1v14_m40c,0.4 1]
+if {[info exists env(DATSAM_MOD_DC_RELTOL)]} {
+    # The solver check outside CI (make reltol-check) runs its levels with reltol alone changed in every
+    # setting, and no model; signoff never sets this.
+    lassign $env(DATSAM_MOD_DC_RELTOL) reltol levels
+    set settings [lmap setting $settings {lreplace $setting 0 0 $reltol}]
+    puts "mod_dc: solver check at reltol $reltol, level $levels only"
+}
 set running 0
 array set status {}
 array set attempt {}
@@ -183,7 +190,7 @@ foreach level $levels {
 
 # The model's block parameters at this corner come from their own decks while the levels run, without
 # the noise bench, since the agreement run has no noise. A short run has no model.
-set short [info exists env(DATSAM_MOD_DC_CYCLES)]
+set short [expr {[info exists env(DATSAM_MOD_DC_CYCLES)] || [info exists env(DATSAM_MOD_DC_RELTOL)]}]
 set model_image [file join $env(SIGNOFF_DIR) model.vvp]
 set model_status 0
 if {!$short} {
