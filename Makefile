@@ -36,9 +36,9 @@ PLOT_RUN ?= build/signoff/datsam/spec/model/tt_1v20_27c
 plots:
 	tclsh scripts/datasheet_plots.tcl $(PLOT_RUN) doc
 
-# Datasheet pictures of the OTA1 and comparator schematics (needs rsvg-convert, from librsvg2-bin)
+# Datasheet pictures of the OTA1, comparator, OTA2 and int2 input network schematics (needs rsvg-convert, from librsvg2-bin)
 schematics-png: netlists
-	tclsh scripts/schematic_png.tcl doc ota1 comp
+	tclsh scripts/schematic_png.tcl doc ota1 comp ota2 int2in
 
 # Datasheet and README rows from the last signoff run of both configurations:
 # make datasheet RUN="CI run of commit abc1234, 2026-12-21"
