@@ -17,7 +17,7 @@ xbias2 vbp2 vbpc2 vbnc2 vbn2 vcmi2 vdd2 0 bias
 * LOADS
 * Each OTA with its inputs on its own vcmi, clocks held in the CMFB refresh phase.
 xota1 vcmi1 vcmi1 o1p o1n vcm vbp1 vbpc1 vbnc1 vbn1 0 vdd vdd 0 vdd 0 ota1
-xota2 vcmi2 vcmi2 o2p o2n vcm vbp2 vbpc2 vbnc2 vbn2 0 vdd vdd 0 vdd 0 ota2
+xota2 vcmi2 vcmi2 o2p o2n vcm vbp2 vbpc2 vbnc2 vbn2 0 vdd vdd 0 c2 vdd 0 ota2
 c1p o1p 0 450f
 c1n o1n 0 450f
 c2p o2p 0 350f

@@ -3,14 +3,11 @@ int1 settling on its largest step
 * integrating phase moves each bottom plate by 0.5 V and x1 by 0.25 V, up and down in turn.
 .include $ROOT/spice/int1.sp
 .include $ROOT/spice/int2.sp
-* Schematic neighbours of the core, for a configuration that lists frontend alone; one that lists them drops these copies.
+* Schematic neighbours of the core, for a configuration that lists frontend alone; one that lists them drops
+* these copies. int2core's schematic brings the leaf cells that it holds.
+.include $ROOT/spice/int2core.sp
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/dacdrv.spice
-.include $ROOT/build/xschem/ota2.spice
-.include $ROOT/build/xschem/intsw.spice
-.include $ROOT/build/xschem/int2in.spice
-.include $ROOT/build/xschem/dac2slice.spice
-.include $ROOT/build/xschem/bootsw.spice
 .include $ROOT/build/xschem/phasegen.spice
 
 * SUPPLY AND REFERENCES

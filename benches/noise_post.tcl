@@ -31,12 +31,15 @@ set status [catch {
     if {[llength $caps] != 4} {
         error "noise: noise_caps.dat holds [llength $caps] values, expected 4"
     }
-    lassign $caps unit side int2_p int2_n
+    lassign $caps unit side unit2 side2
     set handle [open [file join $directory cells.spice]]
     set netlist [read $handle]
     close $handle
     set units [noise::cmim_on $netlist frontend {topp topn}]
     lassign [noise::unit_sum $units $unit $side] int1_p int1_n
+    # int2's top plates hold Ci2 beside its eight DAC units, all of one unit size.
+    set units2 [noise::cmim_on $netlist int2core {topp topn}]
+    lassign [noise::unit_sum $units2 $unit2 $side2] int2_p int2_n
     set kelvin [lindex [ota::read_wrdata [file join $directory noise_temp.dat] 1] 0 1]
 
     # Unequal sides add their own kT/C, so the differential power is the mean of the two.
@@ -62,7 +65,8 @@ if {$status} {
     puts stderr $message
     exit 1
 }
-puts [format "int1 units: %d on topp, %d on topn" [llength [dict get $units topp]] [llength [dict get $units topn]]]
+puts [format "int1 units: %d on topp, %d on topn; int2 units: %d on topp, %d on topn" \
+    [noise::unit_count $units topp] [noise::unit_count $units topn] [noise::unit_count $units2 topp] [noise::unit_count $units2 topn]]
 puts [format "int1 sampling %.1f fF and %.1f fF, int2 sampling %.1f fF and %.1f fF per side, %.2f K" \
     [expr {1e15 * $int1_p}] [expr {1e15 * $int1_n}] [expr {1e15 * $int2_p}] [expr {1e15 * $int2_n}] $kelvin]
 puts [format "int2 parts at its own input: kT/C %.1f uV, OTA2 %.1f uV" \

@@ -1,5 +1,4 @@
 DATSAM ota1 in the first integrator's own network
-.include $ROOT/spice/int2.sp
 .include $ROOT/benches/lib/network.sp
 
 .control

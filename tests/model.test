@@ -137,7 +137,7 @@ test figure-2 {a missing or garbled figure fails} -body {
 test render-1 {header and netlist first, listed cells dropped, $ROOT inlined, core paths flattened} -body {
     set folder [makeDirectory render]
     file mkdir [file join $folder lib]
-    write_file [file join $folder lib net.sp] "vc1 c1 xcore.xota.cmc 0\n"
+    write_file [file join $folder lib net.sp] "xcore a b frontend\nvc1 c1 xcore.xota.cmc 0\n"
     set deck [write_file [file join $folder deck.sp] \
         "Title\n.include \$ROOT/build/xschem/bias.spice\n.include \$ROOT/lib/net.sp\n.end\n"]
     set netlist [write_file [file join $folder cells.spice] ".subckt bias a\n.ends\n.subckt frontend a b\nX1 a b cap_cmim w=1u l=1u\n.ends\n"]
@@ -146,7 +146,7 @@ test render-1 {header and netlist first, listed cells dropped, $ROOT inlined, co
     set text [read $handle]
     close $handle
     string map [list $folder F] $text
-} -result "Title\n.include \"/h.spice\"\n.include \"F/cells.spice\"\n* from lib/net.sp\nvc1 c1 xcore.xota_cmc 0\n\n.end\n\n"
+} -result "Title\n.include \"/h.spice\"\n.include \"F/cells.spice\"\n* from lib/net.sp\nxcore a b frontend\nvc1 c1 xcore.xota_cmc 0\n\n.end\n\n"
 
 test render-2 {a missing include fails} -body {
     set folder [makeDirectory render2]
@@ -158,6 +158,22 @@ test render-2 {a missing include fails} -body {
 test render-3 {a netlist without the core fails} -body {
     blocks::extracted_core ".subckt bias a\n.ends\n"
 } -returnCodes error -result {blocks: the netlist holds no frontend}
+
+test render-4 {paths flattened through each extracted cell's top-level instances alone} -body {
+    set netlist ".subckt ota1 a\n.ends\n.subckt frontend a b\nxota a ota1\n.ends\n.subckt int2core a b\nX1 a b cap_cmim w=1u l=1u\n.ends\n"
+    set deck "xcore a b frontend\nxcore2 a b\n+ int2core\nvc1 c1 xcore.xota.cmc 0\nvc2 c2 xcore2.xota.xm1.d 0\nv3 c3 yxcore2.xota.d 0\n.control\nprint v(xcore2.xu0.bp)\n.endc"
+    set text $deck
+    foreach cell {frontend int2core} {
+        if {[blocks::extracted_core $netlist $cell]} {
+            set text [blocks::flatten_paths $text $cell]
+        }
+    }
+    list [blocks::extracted_core $netlist frontend] [blocks::extracted_core $netlist int2core] [lrange [split $text \n] 3 end]
+} -result {0 1 {{vc1 c1 xcore.xota.cmc 0} {vc2 c2 xcore2.xota_xm1_d 0} {v3 c3 yxcore2.xota.d 0} .control {print v(xcore2.xu0_bp)} .endc}}
+
+test render-5 {a cell instantiated with parameters after its name is still a schematic} -body {
+    blocks::extracted_core ".subckt ota2 a\n.ends\n.subckt int2core a\nxota a ota2 m=1\n.ends\n" int2core
+} -result 0
 
 # BLOCK RUNS
 # A real ngspice run of a deck that prints one figure, read by two posts: each result holds the run's
@@ -206,8 +222,8 @@ proc fake_blocks {jobs base root header netlist} {
     foreach tap {9 11 13 15 17 19 21 23} {
         append parts "v(t$tap) = [expr {0.35 + $tap / 64.0}]\n"
     }
-    # Capacitance in the order of the parts deck's geometries: 10, 11 by 10, 11.5, 20 and 4.03 um
-    foreach k {0 1 2 3 4} value {100e-15 110e-15 200e-15 400e-15 25e-15} {
+    # Capacitance in the order of the parts deck's geometries: 10, 11 by 10, 20 and 4.03 um
+    foreach k {0 1 2 3} value {100e-15 110e-15 400e-15 25e-15} {
         append parts "cmim$k = $value\n"
     }
     return [dict create \
@@ -217,10 +233,11 @@ proc fake_blocks {jobs base root header netlist} {
         phasegen "gap_ns = 1.5\np1_ns = 46.0\np2_ns = 46.5\n" \
         parts $parts]
 }
+# int2's leaf cells with int2core's own schematic level above them
 set second_text {
 .subckt int2in topp topn inp inn ginp ginn gsh bp vss
-XCP topp bp cap_cmim w=11.5u l=11.5u m=1
-XCN topn bn cap_cmim w=11.5u l=11.5u m=1
+XCP topp bp cap_cmim w=4.03u l=4.03u m=8
+XCN topn bn cap_cmim w=4.03u l=4.03u m=8
 .ends
 .subckt dac2slice topp topn inp inn ginp ginn vrefp vrefn gpp gpn gnp gnn vdd vss
 XCP topp bp cap_cmim w=4.03u l=4.03u m=1
@@ -232,7 +249,7 @@ test path-1 {each block figure reaches its parameter} -setup {
     rename blocks::run real_run
     rename fake_blocks blocks::run
 } -body {
-    set netlist [write_file [makeFile {} path.spice] "$core_text\n$second_text"]
+    set netlist [write_file [makeFile {} path.spice] "$core_text\n$second_text\n[blocks::text_of [file join $root spice int2core.sp]]"]
     lassign [loopmodel::measure [makeDirectory path] $root /h.spice $netlist] params sources area
     set shown {}
     foreach name {vref gain1 gain2 swing1 swing2 tau1_ns tau2_ns transfer_ns noise_sigma ci2} {

@@ -132,4 +132,51 @@ X1 topp n1 cap_cmim l=9.07q w=9.07u
 } frontend {topp}
 } -returnCodes error -match glob -result {*is not a length}
 
+# int2core's own schematic level over its leaf cells: Ci2 as one instance of m = 8 beside the eight DAC
+# units on each top plate, and Cf2 on the summing nodes, which is not sampled.
+set int2_leaves {
+.subckt int2in topp topn inp inn ginp ginn gsh bp vss
+XCP topp bp cap_cmim w=4.03u l=4.03u m=8
+XCN topn bn cap_cmim w=4.03u l=4.03u m=8
+.ends
+.subckt dac2slice topp topn inp inn ginp ginn vrefp vrefn gpp gpn gnp gnn vdd vss
+XCP topp bp cap_cmim w=4.03u l=4.03u m=1
+XCN topn bn cap_cmim w=4.03u l=4.03u m=1
+.ends
+}
+proc int2core_text {} {
+    set handle [open [file join [file dirname [info script]] .. spice int2core.sp]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set int2core_text [int2core_text]
+
+test units-8 {int2 from its schematic: Ci2's eight units and the DAC's eight on each side, 400 fF} -body {
+    set found [noise::cmim_on "$int2_leaves\n$int2core_text" int2core {topp topn}]
+    list [noise::unit_count $found topp] [noise::unit_count $found topn] [llength [dict get $found topp]] \
+        [lmap value [noise::unit_sum $found 25e-15 4.03e-6] {format %.4e $value}]
+} -result {16 16 9 {4.0000e-13 4.0000e-13}}
+
+test units-9 {int2 from a flat extraction with Ci2 merged and one n unit left off} -body {
+    set lines {{.subckt int2core topp topn sp sn yp yn bp}
+        {X1 topp bp cap_cmim w=4.03u l=4.03u m=8}
+        {X2 topn xci_bn cap_cmim w=4.03u l=4.03u m=8}
+        {X3 sp yp cap_cmim w=4.03u l=4.03u m=8}}
+    foreach k {0 1 2 3 4 5 6 7} {
+        lappend lines "X1$k topp xu${k}_bp cap_cmim w=4.03u l=4.03u"
+        if {$k != 5} {
+            lappend lines "X2$k topn xu${k}_bn cap_cmim w=4.03u l=4.03u"
+        }
+    }
+    lappend lines .ends
+    set found [noise::cmim_on [join $lines \n] int2core {topp topn}]
+    list [noise::unit_count $found topp] [noise::unit_count $found topn] \
+        [lmap value [noise::unit_sum $found 25e-15 4.03e-6] {format %.4e $value}]
+} -result {16 15 {4.0000e-13 3.7500e-13}}
+
+test units-10 {int1's unit size is refused for int2's units} -body {
+    noise::unit_sum [noise::cmim_on "$int2_leaves\n$int2core_text" int2core {topp topn}] 125e-15 9.07e-6
+} -returnCodes error -match glob -result {*not the reference*}
+
 cleanupTests

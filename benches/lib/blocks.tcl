@@ -3,8 +3,9 @@ namespace eval blocks {}
 # BLOCK DECKS FOR A COMMAND BENCH
 # A block deck from benches/ is written out with the corner's header and netlist in front, its $ROOT
 # includes inlined, and the schematic copies of cells that the netlist already holds left out. Where the
-# netlist holds the extracted core, paths into the core instance lose their inner dot, as the
-# extraction flattens it (xcore.xota.cmc is xcore.xota_cmc).
+# netlist holds a drawn cell (frontend, int2core) as an extraction, paths through the deck's top-level
+# instances of it lose their inner dots, as the extraction flattens them (xcore.xota.cmc is
+# xcore.xota_cmc).
 
 proc blocks::text_of {path} {
     if {![file exists $path]} {
@@ -16,7 +17,7 @@ proc blocks::text_of {path} {
     return $text
 }
 
-# Names of the subcircuits that a netlist text defines, and whether its frontend is an extraction.
+# Names of the subcircuits that a netlist text defines, and whether a drawn cell in it is an extraction.
 proc blocks::defined {text} {
     set names {}
     foreach {line name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
@@ -24,24 +25,60 @@ proc blocks::defined {text} {
     }
     return $names
 }
-proc blocks::extracted_core {text} {
+proc blocks::extracted_core {text {cell frontend}} {
     set inside 0
     set found 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+frontend\s} $line]} {
+    set defined [blocks::defined $text]
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
             set inside 1
             set found 1
         } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^\s*x\S*\s.*\sota1\s*$} $line]} {
-            # The schematic level instantiates the OTA cell, the extraction holds its devices.
-            return 0
+        } elseif {$inside && [regexp -nocase {^\s*x} $line]} {
+            set words [lsearch -all -inline -not [regexp -all -inline {\S+} [string tolower $line]] *=*]
+            # The schematic level instantiates its cells, the extraction holds only devices.
+            if {[lindex $words end] in $defined} {
+                return 0
+            }
         }
     }
     if {!$found} {
-        error "blocks: the netlist holds no frontend"
+        error "blocks: the netlist holds no $cell"
     }
     return 1
+}
+
+# Instances of a cell at the deck's top level, continuation lines joined.
+proc blocks::instances {text cell} {
+    set found {}
+    set depth 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s} $line]} {
+            incr depth
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            incr depth -1
+        } elseif {$depth == 0 && [regexp -nocase "^\\s*(x\\S*)\\s.*\\s$cell\\s*$" $line -> name]} {
+            lappend found [string tolower $name]
+        }
+    }
+    return $found
+}
+
+# Paths through each instance of an extracted cell lose their inner dots.
+proc blocks::flatten_paths {text cell} {
+    foreach instance [blocks::instances $text $cell] {
+        set pattern "(?:^|\[^\\w.\])[string map {. \\.} $instance]\\.((?:x\[\\w\\\[\\\]\]*\\.)+)"
+        set out ""
+        set rest $text
+        while {[regexp -nocase -indices $pattern $rest -> inner]} {
+            lassign $inner from to
+            append out [string range $rest 0 [expr {$from - 1}]] [string map {. _} [string range $rest $from $to]]
+            set rest [string range $rest [expr {$to + 1}] end]
+        }
+        set text "$out$rest"
+    }
+    return $text
 }
 
 proc blocks::inline {path root cells depth} {
@@ -68,8 +105,10 @@ proc blocks::render {deck folder root header netlist} {
     set body [blocks::inline $deck $root $cells 0]
     set lines [list [lindex $body 0] ".include \"$header\"" ".include \"$netlist\"" {*}[lrange $body 1 end]]
     set text [join $lines \n]
-    if {[blocks::extracted_core $netlist_text]} {
-        regsub -all {\m(xcore)\.(\w+)\.} $text {\1.\2_} text
+    foreach cell {frontend int2core} {
+        if {($cell eq "frontend" || $cell in $cells) && [blocks::extracted_core $netlist_text $cell]} {
+            set text [blocks::flatten_paths $text $cell]
+        }
     }
     file mkdir $folder
     set handle [open [file join $folder deck.sp] w]

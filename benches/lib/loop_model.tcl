@@ -353,7 +353,7 @@ proc loopmodel::histogram {codes} {
 proc loopmodel::measure {base root header netlist {noisy 1}} {
     set netlist_text [blocks::text_of $netlist]
     set core [loopmodel::flatten $netlist_text frontend]
-    set second [loopmodel::flatten "$netlist_text\n[blocks::text_of [file join $root spice int2.sp]]" int2]
+    set second [loopmodel::flatten $netlist_text int2core]
     set geometries [lsort -unique [concat [loopmodel::geometries $core] [loopmodel::geometries $second]]]
 
     # PARTS DECK

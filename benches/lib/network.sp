@@ -72,11 +72,15 @@ xdrv6 sell p2d p2db gpp6 gpn6 gnp6 gnn6 vdd 0 dacdrv
 xdrv7 sell p2d p2db gpp7 gpn7 gnp7 gnn7 vdd 0 dacdrv
 
 * INT2 AND THE QUANTIZER LOAD
-* Eight comparator inputs per side on y.
-xint2 o1p o1n o2p o2n s2p s2n g2p g2n vcm vrefp vrefn
+* The int2 level is written out as well. Its core brings the CMFB node (c2), Ci2's p-side bottom plate
+* (bp) and the bootstrapped gates (gsh, gxp, gxn) out as ports, since probes cannot reach into its
+* extraction. Eight comparator inputs per side on y.
+xbias2 vbp2 vbpc2 vbnc2 vbn2 vcmi2 vdd 0 bias
+xcore2 o1p o1n o2p o2n s2p s2n g2p g2n vcm vcmi2 vbp2 vbpc2 vbnc2 vbn2 vrefp vrefn
++ p1 p1b p2 p2b p1d p1db p2d p2db rst rstb
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gpp7 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gpn7
 + gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gnp7 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 gnn7
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 int2
++ c2 bp gsh gxp gxn vdd 0 int2core
 cyp o2p 0 300f
 cyn o2n 0 300f
 
@@ -92,10 +96,9 @@ vbk2n g2n s2n dc 0 ac 0
 ibk2p 0 s2p dc 0 ac 0
 ibk2n 0 s2n dc 0 ac 0
 
-* CMFB NODES
-* Zero-volt sources bring each OTA's CMFB node out to the top level as c1 and c2.
+* CMFB NODE
+* A zero-volt source brings OTA1's CMFB node out to the top level as c1; OTA2's is the port c2.
 vc1 c1 xcore.xota.cmc 0
-vc2 c2 xint2.xota.cmc 0
 
 * ANCHORS
 * In a held phase the summing nodes, both CMFB nodes, int2's shorted bottom plates and the enabled
@@ -120,13 +123,13 @@ lac2 c2 ac2 1e9
 boc2 oc2 0 v = (v(o2p) + v(o2n)) / 2
 eac2 ac2 kc2 oc2 0 1
 vkc2 kc2 0 dc -0.37
-labp xint2.bp abp 1e9
+labp bp abp 1e9
 vabp abp 0 dc 0.55
-lagsh xint2.gsh agsh 1e9
+lagsh gsh agsh 1e9
 vagsh agsh 0 dc 1.71
-lagxp xint2.gxp agxp 1e9
+lagxp gxp agxp 1e9
 vagxp agxp 0 dc 0
-lagxn xint2.gxn agxn 1e9
+lagxn gxn agxn 1e9
 vagxn agxn 0 dc 0
 laginp xcore.ginp aginp 1e9
 vaginp aginp 0 dc 0

@@ -181,3 +181,12 @@ proc noise::unit_sum {units reference side} {
     }
     return $sums
 }
+
+# Units on one node, each instance counted m times.
+proc noise::unit_count {units node} {
+    set count 0
+    foreach unit [dict get $units $node] {
+        incr count [lindex $unit 2]
+    }
+    return $count
+}

@@ -6,7 +6,7 @@ setplot $tran_plot
 
 * SETTLED VALUES AT THE END OF PHASE 2
 * The last two cycles are read, so drift shows.
-foreach node s1p s1n c1 o1p o1n s2p s2n c2 o2p o2n xint2.bp xint2.gsh
+foreach node s1p s1n c1 o1p o1n s2p s2n c2 o2p o2n bp gsh
   meas tran last find v($node) at=3.0455u
   meas tran before find v($node) at=2.9455u
   let drift_mv = 1000 * (last - before)
@@ -22,10 +22,10 @@ meas tran t_sn2 find v(s2n) at=3.0455u
 meas tran t_cmc2 find v(c2) at=3.0455u
 meas tran t_yp find v(o2p) at=3.0455u
 meas tran t_yn find v(o2n) at=3.0455u
-meas tran t_bp find v(xint2.bp) at=3.0455u
-meas tran t_gsh find v(xint2.gsh) at=3.0455u
-meas tran t_gxp find v(xint2.gxp) at=3.0455u
-meas tran t_gxn find v(xint2.gxn) at=3.0455u
+meas tran t_bp find v(bp) at=3.0455u
+meas tran t_gsh find v(gsh) at=3.0455u
+meas tran t_gxp find v(gxp) at=3.0455u
+meas tran t_gxn find v(gxn) at=3.0455u
 meas tran t_ginp find v(xcore.ginp) at=3.0455u
 meas tran t_ginn find v(xcore.ginn) at=3.0455u
 let t_ocm1 = (t_x1p + t_x1n) / 2
@@ -56,8 +56,8 @@ let h_sp2 = v(s2p)
 let h_sn2 = v(s2n)
 let h_cmc2 = v(c2)
 let h_ocm2 = (v(o2p) + v(o2n)) / 2
-let h_bp = v(xint2.bp)
-let h_gsh = v(xint2.gsh)
+let h_bp = v(bp)
+let h_gsh = v(gsh)
 let kelvin = v(celsius) + 273.15
 print v(o1p) - v(o1n) {$tran_plot}.t_x1p - {$tran_plot}.t_x1n v(o2p) - v(o2n) {$tran_plot}.t_yp - {$tran_plot}.t_yn
 
@@ -91,18 +91,14 @@ print transient held
 wrdata noise_anchor.dat transient held
 
 * CAPACITANCES AND TEMPERATURE
-* int2's Ci2 and eight DAC units per side as the kit evaluates them at this corner, and one int1 unit of
-* the drawn size beside the circuit. The post step counts int1's units in the netlist, extracted or not.
+* One unit of each integrator's drawn size, beside the circuit, as the kit evaluates it at this corner.
+* The post step counts each integrator's units in the netlist, extracted or not.
 setplot new
 let sampling = vector(4)
 let sampling[0] = @c.xunit.c1[capacitance]
 let sampling[1] = const.unit_side
-let sampling[2] = @c.xint2.xci.xcp.c1[capacitance]
-let sampling[3] = @c.xint2.xci.xcn.c1[capacitance]
-let sampling[2] = sampling[2] + @c.xint2.xu0.xcp.c1[capacitance] + @c.xint2.xu1.xcp.c1[capacitance] + @c.xint2.xu2.xcp.c1[capacitance] + @c.xint2.xu3.xcp.c1[capacitance]
-let sampling[2] = sampling[2] + @c.xint2.xu4.xcp.c1[capacitance] + @c.xint2.xu5.xcp.c1[capacitance] + @c.xint2.xu6.xcp.c1[capacitance] + @c.xint2.xu7.xcp.c1[capacitance]
-let sampling[3] = sampling[3] + @c.xint2.xu0.xcn.c1[capacitance] + @c.xint2.xu1.xcn.c1[capacitance] + @c.xint2.xu2.xcn.c1[capacitance] + @c.xint2.xu3.xcn.c1[capacitance]
-let sampling[3] = sampling[3] + @c.xint2.xu4.xcn.c1[capacitance] + @c.xint2.xu5.xcn.c1[capacitance] + @c.xint2.xu6.xcn.c1[capacitance] + @c.xint2.xu7.xcn.c1[capacitance]
+let sampling[2] = @c.xunit2.c1[capacitance]
+let sampling[3] = const.unit2_side
 let kelvin = {$opplot}.kelvin
 print sampling kelvin
 wrdata noise_caps.dat sampling

@@ -26,10 +26,10 @@ foreach stage $stages
     meas tran t_c2 find v(c2) at=$&end
     meas tran t_o2p find v(o2p) at=$&end
     meas tran t_o2n find v(o2n) at=$&end
-    meas tran t_bp find v(xint2.bp) at=$&end
-    meas tran t_gsh find v(xint2.gsh) at=$&end
-    meas tran t_gxp find v(xint2.gxp) at=$&end
-    meas tran t_gxn find v(xint2.gxn) at=$&end
+    meas tran t_bp find v(bp) at=$&end
+    meas tran t_gsh find v(gsh) at=$&end
+    meas tran t_gxp find v(gxp) at=$&end
+    meas tran t_gxn find v(gxn) at=$&end
     meas tran t_ginp find v(xcore.ginp) at=$&end
     meas tran t_ginn find v(xcore.ginn) at=$&end
     let t_k1 = t_c1 - (t_o1p + t_o1n) / 2
