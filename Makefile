@@ -48,9 +48,10 @@ schematics-png: netlists
 RUN ?= local signoff run in build/signoff, written at commit $(shell git describe --always --dirty)
 DATSAM_VALUES ?= build/signoff/datsam/spec/values.csv
 FRONTEND_VALUES ?= build/signoff/frontend/spec/values.csv
+INT2CORE_VALUES ?= build/signoff/int2core/spec/values.csv
 datasheet:
-	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES)
-	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES) --out README.md
+	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES) --int2core $(INT2CORE_VALUES)
+	tclsh scripts/datasheet.tcl --run "$(RUN)" --datsam $(DATSAM_VALUES) --frontend $(FRONTEND_VALUES) --int2core $(INT2CORE_VALUES) --out README.md
 
 # The model tests' recorded low-gain case
 low-gain-case:

@@ -297,10 +297,11 @@ namespace eval datasheet {
     variable sources {
         model       "model"
         ota1        "extracted"
-        ota2        "schematic OTA2 beside the extracted core"
+        ota2        "extracted"
         noise       "extracted"
         int1_settle "extracted"
-        mod_dc      "extracted core in the whole loop"
+        mod_dc      "extracted cores in the whole loop"
+        int2_settle "extracted"
         comp        "schematic"
         comp_low    "schematic"
         bias        "schematic"
@@ -624,9 +625,10 @@ proc datasheet::main {arguments} {
         --run "" \
         --datsam build/signoff/datsam/spec/values.csv \
         --frontend build/signoff/frontend/spec/values.csv \
+        --int2core build/signoff/int2core/spec/values.csv \
         --out [file join $root doc datasheet.md]]
     if {[llength $arguments] % 2} {
-        error "usage: tclsh scripts/datasheet.tcl --run DESCRIPTION \[--datsam CSV\] \[--frontend CSV\] \[--out FILE\]"
+        error "usage: tclsh scripts/datasheet.tcl --run DESCRIPTION \[--datsam CSV\] \[--frontend CSV\] \[--int2core CSV\] \[--out FILE\]"
     }
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
@@ -640,7 +642,7 @@ proc datasheet::main {arguments} {
     }
 
     set configs {}
-    foreach {name file} {datsam signoff/datsam.toml frontend signoff/frontend.toml} {
+    foreach {name file} {datsam signoff/datsam.toml frontend signoff/frontend.toml int2core signoff/int2core.toml} {
         set config [read_config $file]
         set values [dict get $options --$name]
         dict set config values $values

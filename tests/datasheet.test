@@ -37,8 +37,8 @@ empty = {}
 }
 } -result {{root {} {corners {tt_1v20_27c ss_1v14_m40c} at {vdd 1.14 temp {85 -40}} empty {}}}}
 
-test config-1 {both configurations read, locked rows first, and every row has a source} -body {
-    lmap file {signoff/datsam.toml signoff/frontend.toml} {
+test config-1 {every configuration read, locked rows first, and every row has a source} -body {
+    lmap file {signoff/datsam.toml signoff/frontend.toml signoff/int2core.toml} {
         set config [datasheet::read_config $file]
         set runs {}
         foreach row [dict get $config rows] {
@@ -49,7 +49,7 @@ test config-1 {both configurations read, locked rows first, and every row has a 
         }
         list $runs [dict get $config corners]
     }
-} -result {{{signoff/datsam.limits.toml signoff/datsam.toml} {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}} {signoff/frontend.limits.toml {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}}}
+} -result {{{signoff/datsam.limits.toml signoff/datsam.toml} {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}} {signoff/frontend.limits.toml {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}} {signoff/int2core.toml {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}}}
 
 foreach {name text message} {
     dotted "a.b = 1" "test.toml:1: expected = after a"
@@ -137,7 +137,7 @@ test main-1 {an empty space and a filled one between the markers} -body {
     set sheet [makeFile "Intro\n<!-- rows begin -->\n<!-- rows end -->\nTail\n" main_sheet.md]
     set counts {}
     foreach pass {1 2} {
-        datasheet::main [list --run "run $pass" --datsam $values --frontend $front --out $sheet]
+        datasheet::main [list --run "run $pass" --datsam $values --frontend $front --int2core $front --out $sheet]
         set handle [open $sheet]
         set text [read $handle]
         close $handle
