@@ -5,7 +5,7 @@ begin int2core
 # OTA2 SIZES
 # Total width in um, length in um, fingers, as in xschem/ota2.sch (where w is the total over ng).
 array set ota {
-    tail  {110 1 11}   pair  {30 0.5 3}    sink  {60 2 6}     casn  {80 1 8}
+    tail  {140 1 14}   pair  {30 0.5 3}    sink  {60 2 6}     casn  {80 1 8}
     top   {240 2 24}   casp  {80 0.5 8}    cmfbc {6 6}        cmfbs {4 4}
 }
 
@@ -19,7 +19,7 @@ set unit 4.03
 set plate [expr {$unit + 1.2}]
 set pitchx [expr {$plate + 2.0}]
 set pitchy [expr {$plate + 3.0}]
-set trackorder {x1p x1n vss topp sp vcmi sn topn vrefn}
+set trackorder {yp x1p topp sp vss vcmi vrefn sn topn x1n yn}   ;# p and n nets apart
 
 # SWITCH ROWS
 set dac {}
@@ -76,16 +76,18 @@ set cmfbn {
 }
 set cmfbp {{m13 1 0.13 1 yp p1b cmap} {m15 1 0.13 1 yn p1b cman} {m19 1 0.13 1 vcm p2b cmap} {m21 1 0.13 1 vcm p2b cman}}
 
-row n vss $otanmos
-row p vdd $otapmos
-row p ts $otapair
-row n vss [concat $cmfbn $intsw $ci2 $boot $dac]
-row p vdd [concat $cmfbp $dacp $bootp {{swp 1 0.13 1 yp rstb yn}}]
+# The bootstraps go lowest and the switch rows highest, right under the array, so that the summing
+# nodes, top plates and unit bottom plates reach their switches over short spines.
 foreach b {xp xn sh} {
     set gate [lindex [dict get $boots $b] 1]
     row p btop$b [list [list bm1$b 2 0.13 1 btop$b $gate vdd] [list bm3$b 4 0.13 1 btop$b pg$b $gate] \
         [list bm5$b 0.5 0.13 1 btop$b $gate pg$b]]
 }
+row n vss $otanmos
+row p vdd $otapmos
+row p ts $otapair
+row n vss [concat $cmfbn $intsw $ci2 $boot $dac]
+row p vdd [concat $cmfbp $dacp $bootp {{swp 1 0.13 1 yp rstb yn}}]
 
 # UNIT ARRAY
 # 14 x 6 plates: a ring of dummies around Cf2 in columns 1-2 and 11-12, Ci2 in 3-4 and 9-10 and the
@@ -108,6 +110,15 @@ foreach c {5 6 7 8} {
     halftop $c $c top $tophalf [expr {$x - 1.4}] 0
     halftop $c $c bottom $bothalf [expr {$x + $plate + 1.4}] 0
 }
+# vss spines in the outer slots of each DAC column keep the top-plate spines in the column gaps away from
+# the bottom-plate ones, down to the switch rows
+foreach c {5 6 7 8} {
+    lassign [plate_at $c 0] x y
+    foreach j {1 6} {
+        rect via4 [expr {[slot $c $j] - 0.15}] [expr {$y + 0.15}] [expr {[slot $c $j] + 0.15}] [expr {$y + 0.45}]
+        spine vss [slot $c $j] [expr {$y + 0.45}] [expr {$y + 4 * $pitchy + $plate - 0.3}]
+    }
+}
 set k 0
 foreach pos $punits {
     lassign $pos c r
@@ -117,9 +128,10 @@ foreach pos $punits {
 }
 
 # Ci2 and Cf2: half blocks of 2 columns x 2 rows, one metal5 and one metal6 sheet each, crossed so
-# that the left top and right bottom blocks are the p side
-foreach {c1 c2 inner top bottom} {1 2 2 s y 3 4 4 top b 9 10 9 top b 11 12 11 s y} {
-    foreach half {top bottom} {
+# that the left top and right bottom blocks are the p side. The top halves go first, so that the first
+# spine of yp and of yn, the one that reaches all of the net's tracks, lies in a block of its own.
+foreach half {top bottom} {
+    foreach {c1 c2 inner top bottom} {1 2 2 s y 3 4 4 top b 9 10 9 top b 11 12 11 s y} {
         set r [expr {$half eq "top" ? 3 : 1}]
         set side [expr {($c1 < 5) == ($half eq "top") ? "p" : "n"}]
         halftop $c1 $c2 $half $top$side [slot $inner [expr {$half eq "top" ? 3 : 4}]]
@@ -142,7 +154,7 @@ foreach {inst side topnet botnet} [list c3 [lindex $ota(cmfbs) 0] cmap cmbp c4 [
     set capy [expr {$capy + $side + 1.2 + 5.0}]
 }
 
-route
+route nearest
 
 # PORTS
 set ports {x1p x1n yp yn sp sn gp gn vcm vcmi vbp vbpc vbnc vbn vrefp vrefn p1 p1b p2 p2b p1d p1db p2d p2db rst rstb}

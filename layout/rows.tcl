@@ -285,7 +285,7 @@ proc span {net} {
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
     return [list $lo [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $lo + 0.6)}]]
 }
-proc route {} {
+proc route {{reach all}} {
     global channels tracks spines terms spinepitch trackpitch
     set tracks {}
     dict for {ch info} $channels {
@@ -298,11 +298,21 @@ proc route {} {
     }
 
     # SPINE PLACEMENT
-    # Spines from plates and the resistor first reach over all their net's tracks; then every other
+    # Spines from plates and the resistor first reach over all their net's tracks, or with reach
+    # nearest only a net's first spine does and the others reach its nearest track; then every other
     # net gets one spine near the middle of its terminals, clear of the others.
+    set seen {}
     set spines [lmap s $spines {
         lassign $s net x lo hi
-        lassign [span $net] tlo thi
+        if {$reach eq "all" || $net ni $seen} {
+            lappend seen $net
+            lassign [span $net] tlo thi
+        } else {
+            set ys [dict values [dict get $tracks $net]]
+            set near [lindex [lsort -real -command [list apply {{mid a b} {expr {abs($a - $mid) < abs($b - $mid) ? -1 : 1}}} [expr {($lo + $hi) / 2}]] $ys] 0]
+            set tlo [expr {$near - 0.15}]
+            set thi [expr {$near + 0.15}]
+        }
         list $net $x [expr {min($lo, $tlo)}] [expr {max($hi, $thi)}]
     }]
     dict for {net chs} $tracks {
@@ -325,8 +335,8 @@ proc route {} {
         rect via2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
     }
     dict for {net chs} $tracks {
-        set sxs [lmap s $spines {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
         dict for {ch ty} $chs {
+            set sxs [lmap s $spines {expr {[lindex $s 0] eq $net && [lindex $s 2] <= $ty && [lindex $s 3] >= $ty ? [lindex $s 1] : [continue]}}]
             set xs [concat $sxs [lmap t $terms {expr {[lindex $t 0] eq $net && [lindex $t 3] == $ch ? [lindex $t 1] : [continue]}}]]
             set lo [tcl::mathfunc::min {*}$xs]
             set hi [expr {max([tcl::mathfunc::max {*}$xs], $lo + 0.6)}]

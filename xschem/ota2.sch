@@ -20,7 +20,7 @@ C {devices/ipin.sym} -2100 -400 0 0 {name=p13 lab=p2b}
 C {devices/iopin.sym} -2100 -380 0 0 {name=p16 lab=cmc}
 C {devices/iopin.sym} -2100 -360 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -2100 -340 0 0 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -560 0 0 {name=M1 l=1u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -560 0 0 {name=M1 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 1 {name=M2 l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -300 0 0 {name=M3 l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 -140 0 1 {name=M4 l=2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -300,7 +300,7 @@ T {8 uA at tt out of M29} -1680 -40 0 0 0.2 0.2 {}
 T {sink density, CMFB reference} -1440 -20 0 0 0.2 0.2 {}
 T {8 uA at tt out of M31} -1200 -40 0 0 0.2 0.2 {}
 T {fold nodes 40 to 55 mV above the sinks' saturation voltage} -960 -20 0 0 0.2 0.2 {}
-T {tail, 75 uA at tt, 51 uA at ss} 20 -710 0 0 0.2 0.2 {}
+T {tail, about 95 uA at tt and 65 uA at ss, for int2 slewing on its extracted load} 20 -710 0 0 0.2 0.2 {}
 T {top source, at least 0.6 of the tail, 480 um2 for flicker} -580 -690 0 0 0.2 0.2 {}
 T {PMOS cascode, wide and short for swing} -570 -470 0 0 0.2 0.2 {}
 T {NMOS cascode, weak inversion for a low saturation voltage} -570 -350 0 0 0.2 0.2 {}
