@@ -135,12 +135,12 @@ proc text_of {path} {
 # 0b3455d (reltol 2e-3 with the sparse solver and the default gmin, 2 ns, then 1 ns), and the level fails
 # if the last one stalls too.
 set settings {{5e-3 3n {klu gmin=1e-11}} {5e-3 2.5n {klu gmin=1e-11}} {2e-3 2n {}} {2e-3 1n {}}}
-# A level known to stall at an earlier setting on this tree starts at a later one, since ngspice repeats a
-# stall exactly and a stall late in a level costs that much time again. In a run of mod_dc on this tree
-# +0.4 V stalled at the first setting at tt_1v20_27c (4.81739 us) and at ss_1v14_m40c (14.7142 us), and
-# both ran through at the second (doc/cpu_budget.rst, "Stalls"). A change of the netlist or of the
-# settings moves the stalls, so this is checked again then.
-set first_setting [dict create tt_1v20_27c,0.4 1 ss_1v14_m40c,0.4 1]
+# A level known to stall at an earlier setting on this tree starts at a later one (for example
+# tt_1v20_27c,0.4 1), since ngspice repeats a stall exactly and a stall late in a level costs that much
+# time again. With int2core extracted no level stalls at the first setting (doc/cpu_budget.rst, "Second
+# integrator drawn"). A change of the netlist or of the settings moves the stalls, so this is checked
+# again then.
+set first_setting [dict create]
 if {[info exists env(DATSAM_MOD_DC_RELTOL)]} {
     # The solver check outside CI (make reltol-check) runs its levels with reltol alone changed in every
     # setting, and no model; signoff never sets this.
