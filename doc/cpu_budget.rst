@@ -618,3 +618,90 @@ The first CI run of the redrawn sheets (commit 828ef33, before the devices got t
 took 2454 s and 291.7 core-min on this machine, with mod_dc at 171.2 core-min, of which the nine level
 jobs took 161.3 and the agreement's block runs 10.0. Its sampler did not yet follow SIGNOFF_DIR, so it
 put the flow and the model's conversions outside any bench.
+
+Second integrator drawn
+-----------------------
+
+With int2core drawn, every bench that holds it simulates its extraction, reduced as the core's is: 314
+devices from Magic to 162 (OTA2's fingers merged, Ci2's and Cf2's eight units a side each one instance
+with m, the dummies dropped) and about 1500 wiring capacitors. int2's estimated wire loads are gone.
+
+``make loop8`` measures the cost. The tree of beb2317 and the first int2core layout (commit b862432) ran
+it at the same time beside twelve level jobs on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Timepoints
+     - Analysis time
+   * - beb2317, schematic int2 with estimated wire loads
+     - 8749
+     - 368.5 s
+   * - b862432, int2core extracted
+     - 8917
+     - 383.5 s
+
+So int2core's extraction costs the whole loop about 2% more timepoints and 4% more time, well inside
+its share of the budget. No cause needs to be found before flash is drawn.
+
+mod_dc whole on the first int2core layout (``make mod-dc-whole``, nine level jobs at once beside three
+reltol runs and the helpers' bench runs) ran every level through without a stall, in 53700 to 60000
+timepoints and 1744 to 1882 s of analysis each. The two levels that ``first_setting`` started at the
+second setting (+0.4 V at tt_1v20_27c and ss_1v14_m40c) were then run at the first setting alone
+(55271 and 58696 timepoints) and ran through too, so mod_dc now starts every level at the first setting.
+The layout changed after that (design notes, "Second integrator settling"), and mod_dc whole ran again
+on the final netlist (table below).
+
+Solver setting against reltol 1e-3
+----------------------------------
+
+``make reltol-check REFERENCE=build/loop`` runs the +0.4 V level at each corner with reltol 1e-3 in
+every setting, and scripts/reltol_check.tcl compares it with the same level of a whole mod_dc run: every
+code from the first cycle after release, and the peaks of x1 and y. We ran it once, on the first
+int2core layout (commit 67cdba9), with extra runs at reltol 2e-3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs compared
+     - Codes that differ (of 145)
+     - x1 peak apart
+     - y peak apart
+   * - tt_1v20_27c
+     - 5e-3 (2.5 ns) against 1e-3 (2 ns, after two stalls)
+     - 3
+     - 0.03%
+     - 0.09%
+   * - ss_1v14_m40c
+     - 5e-3 (2.5 ns) against 1e-3 (2.5 ns)
+     - 73, the first in cycle 15
+     - 0.31%
+     - 3.19%
+   * - ss_1v14_m40c
+     - 2e-3 against 1e-3 (2.5 ns)
+     - 69
+     - 0.70%
+     - 1.50%
+   * - ff_1v26_85c
+     - 5e-3 (3 ns) against 1e-3 (3 ns)
+     - 20, the first in cycle 90
+     - 0.79%
+     - 0.58%
+   * - ff_1v26_85c
+     - 2e-3 against 1e-3 (3 ns)
+     - 20
+     - 0.81%
+     - 0.32%
+
+The check fails: the setting of the level jobs does not give the same codes as reltol 1e-3 at two
+corners, and at ss_1v14_m40c y's peak moves by 3.2%, over the 1% that the rule allows. Reltol 2e-3
+fails the same way, so a tighter setting short of 1e-3 would not pass either. Before the codes part,
+y at the held instants differs by up to 4.2 mV at ss_1v14_m40c and 1.6 mV at ff_1v26_85c, and once one
+decision flips the two records follow different code sequences with the same mean: the corrected mean
+codes agree to 0.0001 of a code at ss_1v14_m40c (7.20289 against 7.20281). The rows that mod_dc signs off
+keep their margins over these differences (int2_peak, at most 400 mV, reads 376 mV at 1e-3 and 364 mV
+at 5e-3; the mean-code rows allow 0.5% of full scale), so the level jobs stay at reltol 5e-3. Reltol 1e-3 costs about
+twice the timepoints (108800 to 112500 against 55900 to 60000) and a third more time a level; whether CI
+should pay that for code-exact records is left open, as R22 in the design review records.

@@ -695,3 +695,50 @@ OTA1 and the comparator were redrawn with wires (R31 in doc/design_review.rst).
      - The devices keep their old order in both sheets, and each netlist is compared with the old one
        byte for byte.
 
+
+Second integrator settling
+--------------------------
+
+int2core was drawn with the same rows, channels and spines as the core, and its first extraction missed
+int2_settle at every corner. Four attempts, each measured with int2_settle on the extraction at
+ss_1v14_m40c (signoff sim, one run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 22 14
+
+   * - Layout or circuit
+     - Wiring on the extraction
+     - Cause found
+     - int2_settle at ss
+   * - First layout (b862432): bootstraps between the OTA rows and the switch rows, every plate spine
+       reaching all of its net's tracks
+     - sp 108 fF, topp 171 fF, yp 235 fF (yp to yn 76 fF); unit bottom plates 0.3 to 6.5 fF to the top
+       plates, so the model read int2's units 0.114 to 0.140 of Cf2 and screen_margin fell to 1.8 dB at
+       tt_1v20_27c
+     - unit, summing and output nets ran some 200 um of parallel metal4 from the array down to their
+       rows
+     - not settled when phase 2 ends (57.6 ns; 53.9 at tt, 50.5 at ff)
+   * - Switch rows right under the array, bootstraps lowest, vss spines between the DAC columns'
+       top-plate and bottom-plate spines
+     - unit couplings 0.3 to 0.8 fF (screen_margin 12.9 dB again); yp 226 fF
+     - the outputs' spines still ran the whole height three times
+     - not settled (54.1 ns)
+   * - Plate spines beyond a net's first reach only its nearest track; p and n tracks apart
+     - sp 90 fF, topp 145 fF, yp 140 fF
+     - as above
+     - 45.6 ns
+   * - yp's and yn's full spines in different blocks
+     - yp 137 fF
+     - OTA2's tail, 51 uA at ss, slews y for the first 15 ns, then the loop settles with about 10 ns
+     - 45.3 ns (41.3 at tt, 38.2 at ff)
+   * - OTA2's tail 140 um in place of 110 um (about 65 uA at ss)
+     - unchanged
+     -
+     - 39.7 ns
+
+The summing nodes still carry about 90 fF each and the top plates 145 fF, mostly as couplings between
+the two sides (sp to sn 34 fF, topp to topn 48 fF), against 20 fF each in the old estimate. OTA2's rows
+moved little with the wider tail (swing 647, 691 and 559 mV, phase margin 83.8, 84.6 and 83.1 degrees at
+tt, ss and ff, extracted int2core in signoff sim). A compact floorplan of int2core with the array beside the
+switch rows is left for the modulator's top level (R32).

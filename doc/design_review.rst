@@ -196,16 +196,90 @@ Nothing was simulated for that reading; the fixes below were.
      - Project row ``int1_input_cm``: mean summing-node voltage against vcmi at the first counted cycle,
        at most 10 mV: 2.12, 2.35 and 2.48 mV at tt, ss and ff on the extracted core (mod_dc with
        ``DATSAM_MOD_DC_CYCLES="16 1"``, 16 reset, 16 settle-in and one counted cycle at 0 V).
-
+   * - R21
+     - The decimator's start-up falls inside its own record, and the first code after reset enters it
+       as negative full scale.
+     - high
+     - Open, with the decimator: records start at least 1024 cycles after release, the decimator takes
+       mid-scale on the first edge after reset, and the datasheet states fill and group delay.
+     - The decimator bench's SNDR row and the reset test (open).
+   * - R22
+     - The solver rule forbade the setting that CI runs at: reltol 5e-3, KLU and gmin were never
+       compared with reltol 1e-3.
+     - high
+     - ``make reltol-check`` compares one whole level at each corner with reltol 1e-3: every code and the
+       peaks of x1 and y within 1%. It fails at ss_1v14_m40c (73 of 145 codes, y's peak 3.2% apart) and
+       ff_1v26_85c (20 codes); reltol 2e-3 fails the same way, and the corrected mean codes agree to
+       1e-4 of a code. The level jobs stay at 5e-3; the rule is not met and stays open.
+     - The recorded run in doc/cpu_budget.rst ("Solver setting against reltol 1e-3").
+   * - R23
+     - The CPU targets were not itemized.
+     - high
+     - The budget by item in doc/cpu_budget.rst, filled from each CI run's own CPU record
+       (scripts/cpu_record.tcl).
+     - doc/cpu_budget.rst's table at the landing of int2core.
+   * - R24
+     - With the decimator in its own flow, the hand-off of code to the CIC is timed by neither flow.
+     - medium
+     - Open, with the decimator: the DWA logic and the decimator as one design in one flow.
+     - The flow bench's hold slack (open).
+   * - R25
+     - Ci2 as 16 units a side would weigh x1 by three in int2, since int2's DAC units also sample x1.
+     - high
+     - Ci2 and Cf2 are each eight 25 fF units a side, written so in spice/int2core.sp and
+       xschem/int2in.sch, and drawn so in the array.
+     - The model's printed ci2 and unit2 from the extraction (1.009 of Cf2 and 0.128 to 0.129 each, at
+       tt_1v20_27c on the second layout, wiring included); mod_dc's int2_peak.
+   * - R26
+     - Benches reached int2's inner nodes by hierarchical path, which an extracted int2core turns into
+       new, unconnected nodes.
+     - high
+     - int2core brings cmc, bp, gsh, gxp and gxn out as ports, the network decks write the int2 level out
+       at their top level, the noise bench counts int2's sampling units from the netlist, and the model
+       reads int2core. tests/nodes.test fails any bench whose anchored, forced, set or probed node has a
+       single element (it found benches/bias.sp one node short of OTA2's new port).
+     - tests/nodes.test; ota2, noise and model at the three corners in CI.
+   * - R27
+     - The int2 feedback fault patched Cf2 in spice/int2.sp, which no longer holds it.
+     - high
+     - The fault writes Cf2 as four units a side in spice/int2core.sp and gives the layout script's right
+       Cf2 block yp and yn as top-plate nets, so its units short out; it builds with ``make netlists
+       layout extraction``. On the extraction the model printed ci2 2.07 of Cf2 and sndr_db 46.00 at
+       ff_1v26_85c (signoff sim of the model bench on the patched first layout).
+     - The fault's run in CI, aimed at sndr_fast_hot.
+   * - R28
+     - comp and comp_low would run their mismatch rows on an extracted flash.
+     - medium
+     - Open, with flash: comp and comp_low keep the schematic comp and ladder cells.
+     - comp_offset rows (open).
+   * - R29
+     - The CPU of two more extractions was unsettled.
+     - medium
+     - int2core landed alone. ``make loop8`` gave 2% more timepoints and 4% more time on its extraction,
+       and mod_dc ran whole on the new netlist before CI, which renewed first_setting.
+     - The runs in doc/cpu_budget.rst ("Second integrator drawn").
+   * - R30
+     - The plan gave comparator j the taps 16+j and 16-j; the quantizer uses 9+2j and 23-2j.
+     - low
+     - Open, with flash: the table is corrected in the plan, and flash's LVS and comp_low will hold it.
+     - LVS of flash; comp_low (open).
    * - R31
      - Every leaf schematic was a grid of devices joined by net labels, with no wires (ota1.sch: 38
        devices, 0 wires), so a designer could not see a topology at review.
      - medium
-     - OTA1 and the comparator are redrawn as wired sheets, signal flow from top to bottom with both
-       halves mirrored (ota1.sch 212 wires, comp.sch 115), and the datasheet shows both
-       (``make schematics-png``). Each sheet keeps its devices in their old order, so its netlist is the
-       same as before byte for byte and every figure, the seeded mismatch draws included, stays where it
-       was. Open: OTA2, int2in and the ladder, each redrawn when its block is drawn; the other leaf
-       sheets after them.
-     - The sheets as drawn (doc/ota1_schematic.png, doc/comp_schematic.png); ``make netlists`` and the
-       CI run that the README names.
+     - OTA1, the comparator, OTA2 and int2in are redrawn as wired sheets, signal flow from top to bottom
+       with both halves mirrored, and the datasheet shows them (``make schematics-png``). Each sheet
+       keeps its devices in their old order, so its netlist is the same as before byte for byte and the
+       seeded mismatch draws stay where they were. Open: the ladder, redrawn with flash, and the other
+       leaf sheets after it.
+     - The sheets as drawn (doc/ota1_schematic.png, doc/comp_schematic.png, doc/ota2_schematic.png,
+       doc/int2in_schematic.png); ``make netlists``.
+   * - R32
+     - The drawn core's floorplan leaves much of its box empty and runs long wires: 381 fF of wiring on
+       each of x1p and x1n.
+     - low
+     - Open, for the modulator's top level. int2core, drawn the same way, carried so much wiring at
+       first that int2 missed its settling row; shorter spines and a wider OTA2 tail mended that
+       (doc/design_notes.rst, "Second integrator settling"), and it still holds about 90 fF on each
+       summing node.
+     - The extractions' capacitances at that review (open).
