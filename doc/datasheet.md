@@ -137,7 +137,7 @@ Run: CI run of commit 07ab967, 2026-12-22.
 
 The four plots of the model and the loop gain come from the model bench's run at the typical corner
 in the CI run of commit 8182727 (`make plots PLOT_RUN=...` on that run's folder; the CI runs of 0b3455d
-and 07ab967 gave the same model figures), the layout from `make layout-png`, and the two schematics from
+and 07ab967 gave the same model figures), the layouts from `make layout-png`, and the schematics from
 `make schematics-png`.
 
 The output spectrum at -6 dBFS (model, typical corner):
@@ -163,6 +163,13 @@ dummies, and the input bootstraps:
 
 ![frontend layout](frontend_layout.png)
 
+The drawn second integrator (int2core): OTA2 with its CMFB, the switch rows right under the array, the
+three bootstraps lowest, the CMFB and bootstrap capacitors at the left, and one array of 25 fF units
+with Cf2 in the outer column pairs, Ci2 inside them and the sixteen DAC units in the middle, in a ring
+of dummies:
+
+![int2core layout](int2core_layout.png)
+
 ## Circuits
 
 OTA1 is a folded cascode with a PMOS input pair. Its NMOS cascodes are gain boosted, each by a PMOS
@@ -170,10 +177,18 @@ pair that holds its fold node at vfr, and its folding sinks take the switched-ca
 feedback. The cell takes only vbp from the bias cell and makes its own references from it: vsn at the
 sinks' density, vsp for the tail, top sources and booster tails, and vpc for the top-source cascodes.
 2 x 60 fF between the outputs narrows the band of thermal noise that phase 2 folds into the signal
-band. OTA2 has the same topology without the boosters. Both pictures below are the xschem sheets
-themselves, drawn by `make schematics-png`.
+band. OTA2 has the same topology without the boosters and with its own cascode references. The
+pictures below are the xschem sheets themselves, drawn by `make schematics-png`.
 
 ![OTA1 schematic](ota1_schematic.png)
+
+![OTA2 schematic](ota2_schematic.png)
+
+int2 samples x1 onto Ci2 and onto its eight DAC units at once, each eight 25 fF units a side, through
+one bootstrapped NMOS switch per side; in phase 2 a third bootstrapped switch shorts Ci2's bottom plates
+p to n, so that x1 reaches int2 through 400 fF and the DAC through 200 fF on Cf2 = 200 fF.
+
+![int2 input network](int2in_schematic.png)
 
 Each of the eight comparators is a StrongARM latch with two NMOS input pairs, one on y and one on a
 pair of ladder taps, into one tail node, so that it decides the sign of y minus the tap difference.
