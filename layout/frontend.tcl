@@ -52,16 +52,6 @@ foreach side {p n} {
 
 # OTA ROWS
 # Matched pairs are split into halves placed ABBA; the input pair has a dummy finger at each end.
-proc pair {key da ga sa db gb sb} {
-    global ota
-    lassign $ota($key) w l nf
-    set h [expr {$nf / 2}]
-    set r [expr {$nf - $h}]
-    set wh [expr {double($w) * $h / $nf}]
-    set wr [expr {$w - $wh}]
-    return [list [list ${key}a $wh $l $h $da $ga $sa] [list ${key}b $wh $l $h $db $gb $sb] \
-                 [list ${key}c $wr $l $r $db $gb $sb] [list ${key}d $wr $l $r $da $ga $sa]]
-}
 proc dev {name key d g s} {
     global ota
     lassign $ota($key) w l nf

@@ -51,16 +51,6 @@ dict for {b nets} $boots {
 
 # OTA ROWS
 # Matched pairs are split into halves placed ABBA; the input pair has a dummy finger at each end.
-proc pair {key da ga sa db gb sb} {
-    global ota
-    lassign $ota($key) w l nf
-    set h [expr {$nf / 2}]
-    set r [expr {$nf - $h}]
-    set wh [expr {double($w) * $h / $nf}]
-    set wr [expr {$w - $wh}]
-    return [list [list ${key}a $wh $l $h $da $ga $sa] [list ${key}b $wh $l $h $db $gb $sb] \
-                 [list ${key}c $wr $l $r $db $gb $sb] [list ${key}d $wr $l $r $da $ga $sa]]
-}
 lassign $ota(pair) w l nf
 set dummy [list [expr {double($w) / $nf}] $l 1 ts ts ts]
 set otapair [concat [list [list pdl {*}$dummy]] [pair pair fn gn ts fp gp ts] [list [list pdr {*}$dummy]]]

@@ -132,6 +132,18 @@ proc row {kind bulk devices} {
     }
 }
 
+# A matched pair of keys in the array ota, split into halves placed ABBA.
+proc pair {key da ga sa db gb sb} {
+    global ota
+    lassign $ota($key) w l nf
+    set h [expr {$nf / 2}]
+    set r [expr {$nf - $h}]
+    set wh [expr {double($w) * $h / $nf}]
+    set wr [expr {$w - $wh}]
+    return [list [list ${key}a $wh $l $h $da $ga $sa] [list ${key}b $wh $l $h $db $gb $sb] \
+                 [list ${key}c $wr $l $r $db $gb $sb] [list ${key}d $wr $l $r $da $ga $sa]]
+}
+
 # SPINE BOOKKEEPING
 # Every net has one or more metal4 spines; each of its metal3 tracks runs across all of them.
 set spines {}           ;# {net x ylo yhi}
