@@ -4,7 +4,7 @@
 #   tclsh scripts/reltol_check.tcl REFERENCE_LEVEL_FOLDER TIGHT_LEVEL_FOLDER ...
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {wave modulator} {
+foreach library {wave modulator blocks loop_model} {
     source [file join $root benches lib $library.tcl]
 }
 
@@ -13,28 +13,17 @@ namespace eval reltol {
     variable read_offset 30e-9       ;# code of a cycle is read this long after the next rising clk
 }
 
-proc reltol::text_of {path} {
-    if {![file exists $path]} {
-        error "reltol: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A SPICE number with its scale suffix, if any
 proc reltol::number {word} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $word -> value suffix] || ![string is double -strict $value]} {
+    if {[catch {loopmodel::number $word} value]} {
         error "reltol: '$word' is not a number"
     }
-    return [expr {$suffix eq "" ? double($value) : $value * [dict get $scales [string tolower $suffix]]}]
+    return $value
 }
 
 # Supply, clock period, first rising clk edge and release of rst_n, from a level's deck.
 proc reltol::timing {deck} {
-    set text [text_of $deck]
+    set text [blocks::text_of $deck]
     if {![regexp -line {^vsup\s+vdd\s+0\s+(\S+)} $text -> vdd]} {
         error "reltol: $deck has no vsup line"
     }

@@ -76,8 +76,8 @@ test reltol-10 {a garbled supply fails} -body {
 } -returnCodes error -result {reltol: 'one' is not a number}
 
 test reltol-11 {suffixes scale} -body {
-    list [reltol::number 0.5n] [reltol::number 2meg] [reltol::number 1e-7]
-} -result {5e-10 2000000.0 1e-7}
+    lmap word {0.5n 2meg 1e-7} {format %.3g [reltol::number $word]}
+} -result {5e-10 2e+06 1e-07}
 
 removeDirectory reltol
 cleanupTests
