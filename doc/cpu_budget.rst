@@ -651,7 +651,32 @@ timepoints and 1744 to 1882 s of analysis each. The two levels that ``first_sett
 second setting (+0.4 V at tt_1v20_27c and ss_1v14_m40c) were then run at the first setting alone
 (55271 and 58696 timepoints) and ran through too, so mod_dc now starts every level at the first setting.
 The layout changed after that (design notes, "Second integrator settling"), and mod_dc whole ran again
-on the final netlist (table below).
+on the final netlist (commit 8435d16, nine level jobs at once and little else on eight cores), every
+level at the first setting, without a stall:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+   * - -0.4 V
+     - 58354 in 1244 s
+     - 55707 in 1183 s
+     - 60938 in 1329 s
+   * - 0 V
+     - 57711 in 1236 s
+     - 53486 in 1155 s
+     - 60770 in 1296 s
+   * - +0.4 V
+     - 59194 in 1255 s
+     - 55549 in 1175 s
+     - 60336 in 1273 s
+
+That is 320 to 370 timepoints and 7.0 to 8.1 s of analysis a cycle over the 165 cycles of a level. Every
+mod_dc row was met in that run (int2_peak 322, 342 and 331 mV, int2_peak_agree 6.80, 6.46 and 8.23% at
+tt, ss and ff), so first_setting stays empty.
 
 Solver setting against reltol 1e-3
 ----------------------------------
