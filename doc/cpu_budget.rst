@@ -730,3 +730,113 @@ keep their margins over these differences (int2_peak, at most 400 mV, reads 376 
 at 5e-3; the mean-code rows allow 0.5% of full scale), so the level jobs stay at reltol 5e-3. Reltol 1e-3 costs about
 twice the timepoints (108800 to 112500 against 55900 to 60000) and a third more time a level; whether CI
 should pay that for code-exact records is left open, as R22 in the design review records.
+
+CI with int2core extracted
+--------------------------
+
+The CI run of commit 8435d16 (``.ci/run`` in a fresh clone, empty HOME, eight cores, nothing else
+running, the same machine as the run of 07ab967) took 2685 s (45 min) and 317.5 core-min (316.2 user,
+1.3 system), of which the sampler placed 314.1. All three configurations ended SIGNOFF PASS. In
+core-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+   * - mod_dc (nine level jobs and the agreement's block runs)
+     - 58.9
+     - 54.7
+     - 62.2
+   * - comp, 40 samples
+     - 11.3
+     - 11.2
+     -
+   * - comp_low, 40 samples
+     - 7.4
+     - 7.0
+     -
+   * - model
+     - 5.4
+     - 5.3
+     - 5.3
+   * - int2_settle (int2core)
+     - 4.6
+     - 4.6
+     - 5.0
+   * - int1_settle (datsam)
+     - 3.7
+     - 3.8
+     - 3.8
+   * - int1_settle (frontend)
+     - 3.0
+     - 3.3
+     - 3.1
+   * - ota1, and at ff 1.14 V and ss 85 C
+     - 3.5
+     - 3.4, 3.0
+     - 3.4, 3.1
+   * - ota2, and at ff 1.14 V and ss 85 C
+     - 3.4
+     - 3.5, 3.1
+     - 3.1, 3.0
+   * - noise
+     - 2.8
+     - 2.8
+     - 2.7
+   * - sample, bias
+     - 0.7
+     - 0.7
+     - 0.7
+   * - unit_match, 8 samples
+     - 0.4
+     -
+     -
+   * - flow, logic (no corners)
+     - 0.9
+     -
+     -
+
+The faults took 4.3 core-min, the two drawn cells' DRC, LVS and layout faults 0.9, and make, signoff
+and the tests in the project's root 1.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - 07ab967
+     - 8435d16
+     - Budget with the whole modulator drawn
+   * - whole-loop level jobs, with mod_dc's block runs
+     - 165.9
+     - 175.8
+     - 190
+   * - block benches, network runs and mismatch samples
+     - 83.3
+     - 91.5
+     - 110
+   * - model, its three corners and the faults
+     - 18.7
+     - 20.3
+     - 40
+   * - drawn-block configurations
+     - 10.0
+     - 24.5
+     - 35
+   * - logic: benches and the OpenROAD flow
+     - 1.0
+     - 0.9
+     - 25
+   * - total
+     - 283.0 (279.8 placed)
+     - 317.5 (314.1 placed)
+     - 400
+
+With int2core extracted CI takes 1.12 times the CPU of the last run before it on this machine, inside
+the 1.3 allowed, and 45 min of wall time. The whole loop grew by 6% (mod_dc now starts every level at
+the first setting, and the extraction adds about 4% a timepoint), the block benches by 10% (the network
+now holds int2core's extraction in place of its schematic), and int2core's own configuration adds 14.4
+core-min, most of it int2_settle. Scaled to this machine (455 core-min), the whole-loop item takes 81% of
+its 190 core-min before flash adds its extraction.
