@@ -228,8 +228,8 @@ Nothing was simulated for that reading; the fixes below were.
      - high
      - Ci2 and Cf2 are each eight 25 fF units a side, written so in spice/int2core.sp and
        xschem/int2in.sch, and drawn so in the array.
-     - The model's printed ci2 and unit2 from the extraction (1.009 of Cf2 and 0.128 to 0.129 each, at
-       tt_1v20_27c on the second layout, wiring included); mod_dc's int2_peak.
+     - The model's printed ci2 and unit2 from the extraction (0.992 of Cf2 and 0.126 to 0.127 each at
+       tt_1v20_27c in the CI run of 8435d16, wiring included); mod_dc's int2_peak.
    * - R26
      - Benches reached int2's inner nodes by hierarchical path, which an extracted int2core turns into
        new, unconnected nodes.
@@ -244,9 +244,10 @@ Nothing was simulated for that reading; the fixes below were.
      - high
      - The fault writes Cf2 as four units a side in spice/int2core.sp and gives the layout script's right
        Cf2 block yp and yn as top-plate nets, so its units short out; it builds with ``make netlists
-       layout extraction``. On the extraction the model printed ci2 2.07 of Cf2 and sndr_db 46.00 at
-       ff_1v26_85c (signoff sim of the model bench on the patched first layout).
-     - The fault's run in CI, aimed at sndr_fast_hot.
+       layout extraction``. In the CI run of 8435d16 the model on the patched extraction printed ci2
+       1.98 of Cf2 and unit2 0.252 to 0.255 (0.99 and 0.126 to 0.128 without the fault) and sndr_db
+       47.94 at ff_1v26_85c.
+     - The fault's run in CI, aimed at sndr_fast_hot (caught).
    * - R28
      - comp and comp_low would run their mismatch rows on an extracted flash.
      - medium
