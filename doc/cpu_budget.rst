@@ -642,7 +642,8 @@ it at the same time beside twelve level jobs on eight cores:
      - 8917
      - 383.5 s
 
-So int2core's extraction costs the whole loop about 2% more timepoints and 4% more time, well inside
+Over the 24 cycles of the run that is 372 against 365 timepoints and 16.0 against 15.4 s a cycle on the
+loaded machine. So int2core's extraction costs the whole loop about 2% more timepoints and 4% more time, well inside
 its share of the budget. No cause needs to be found before flash is drawn.
 
 mod_dc whole on the first int2core layout (``make mod-dc-whole``, nine level jobs at once beside three
@@ -651,8 +652,8 @@ timepoints and 1744 to 1882 s of analysis each. The two levels that ``first_sett
 second setting (+0.4 V at tt_1v20_27c and ss_1v14_m40c) were then run at the first setting alone
 (55271 and 58696 timepoints) and ran through too, so mod_dc now starts every level at the first setting.
 The layout changed after that (design notes, "Second integrator settling"), and mod_dc whole ran again
-on the final netlist (commit 8435d16, nine level jobs at once and little else on eight cores), every
-level at the first setting, without a stall:
+on the final netlist (commit d85ad9f, whose netlists 8435d16 keeps, nine level jobs at once and little
+else on eight cores), every level at the first setting, without a stall:
 
 .. list-table::
    :header-rows: 1
