@@ -642,8 +642,8 @@ it at the same time beside twelve level jobs on eight cores:
      - 8917
      - 383.5 s
 
-Over the 24 cycles of the run that is 372 against 365 timepoints and 16.0 against 15.4 s a cycle on the
-loaded machine. So int2core's extraction costs the whole loop about 2% more timepoints and 4% more time, well inside
+Over the 25 cycles of the run (16 of reset) that is 357 against 350 timepoints and 15.3 against 14.7 s
+a cycle on the loaded machine. So int2core's extraction costs the whole loop about 2% more timepoints and 4% more time, well inside
 its share of the budget. No cause needs to be found before flash is drawn.
 
 mod_dc whole on the first int2core layout (``make mod-dc-whole``, nine level jobs at once beside three
