@@ -118,16 +118,8 @@ foreach pos $punits {
 # Cf1: half blocks of 8 columns x 2 rows, one metal5 sheet and one metal6 sheet each
 foreach {c1 c2 inner} {1 8 8 13 20 13} {
     foreach half {top bottom} {
-        set r [expr {$half eq "top" ? 3 : 1}]
-        set p [expr {($c1 == 1) == ($half eq "top")}]
-        set sum [expr {$p ? "sp" : "sn"}]
-        set outnet [expr {$p ? "x1p" : "x1n"}]
-        halftop $c1 $c2 $half $sum [slot $inner [expr {$half eq "top" ? 3 : 4}]]
-        for {set c $c1} {$c <= $c2} {incr c} {
-            bridge $c $r $c [expr {$r + 1}] [expr {$plate / 2}]
-            if {$c < $c2} { bridge $c $r [expr {$c + 1}] $r; bridge $c [expr {$r + 1}] [expr {$c + 1}] [expr {$r + 1}] }
-        }
-        bottom $inner $r $outnet [expr {$half eq "top" ? 6 : 1}]
+        set side [expr {($c1 == 1) == ($half eq "top") ? "p" : "n"}]
+        half_block $c1 $c2 $inner $half s$side x1$side
     }
 }
 

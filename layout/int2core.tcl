@@ -122,14 +122,8 @@ foreach pos $punits {
 # spine of yp and of yn, the one that reaches all of the net's tracks, lies in a block of its own.
 foreach half {top bottom} {
     foreach {c1 c2 inner top bottom} {1 2 2 s y 3 4 4 top b 9 10 9 top b 11 12 11 s y} {
-        set r [expr {$half eq "top" ? 3 : 1}]
         set side [expr {($c1 < 5) == ($half eq "top") ? "p" : "n"}]
-        halftop $c1 $c2 $half $top$side [slot $inner [expr {$half eq "top" ? 3 : 4}]]
-        for {set c $c1} {$c <= $c2} {incr c} {
-            bridge $c $r $c [expr {$r + 1}] [expr {$plate / 2}]
-            if {$c < $c2} { bridge $c $r [expr {$c + 1}] $r; bridge $c [expr {$r + 1}] [expr {$c + 1}] [expr {$r + 1}] }
-        }
-        bottom $inner $r $bottom$side [expr {$half eq "top" ? 6 : 1}]
+        half_block $c1 $c2 $inner $half $top$side $bottom$side
     }
 }
 

@@ -290,6 +290,19 @@ proc bottom {c r net j} {
     spine $net $sx [expr {$y + 0.45}] [expr {$y + 0.45}]
 }
 
+# A half block of units from column c1 to c2 in rows 1-2 or 3-4: one metal6 sheet on top, one metal5
+# sheet of bridged bottom plates, their spines in column inner.
+proc half_block {c1 c2 inner half topnet bottomnet} {
+    global plate
+    set r [expr {$half eq "top" ? 3 : 1}]
+    halftop $c1 $c2 $half $topnet [slot $inner [expr {$half eq "top" ? 3 : 4}]]
+    for {set c $c1} {$c <= $c2} {incr c} {
+        bridge $c $r $c [expr {$r + 1}] [expr {$plate / 2}]
+        if {$c < $c2} { bridge $c $r [expr {$c + 1}] $r; bridge $c [expr {$r + 1}] [expr {$c + 1}] [expr {$r + 1}] }
+    }
+    bottom $inner $r $bottomnet [expr {$half eq "top" ? 6 : 1}]
+}
+
 # TRACKS AND SPINES
 proc span {net} {
     global tracks
@@ -320,8 +333,13 @@ proc route {{reach all}} {
             lappend seen $net
             lassign [span $net] tlo thi
         } else {
-            set ys [dict values [dict get $tracks $net]]
-            set near [lindex [lsort -real -command [list apply {{mid a b} {expr {abs($a - $mid) < abs($b - $mid) ? -1 : 1}}} [expr {($lo + $hi) / 2}]] $ys] 0]
+            set mid [expr {($lo + $hi) / 2}]
+            set near {}
+            foreach y [dict values [dict get $tracks $net]] {
+                if {$near eq "" || abs($y - $mid) < abs($near - $mid)} {
+                    set near $y
+                }
+            }
             set tlo [expr {$near - 0.15}]
             set thi [expr {$near + 0.15}]
         }

@@ -307,12 +307,7 @@ proc nodes::why {node instances} {
 # schematic, and each [[cell]] and [[bench]] with its string and list keys. Returns a dict with library
 # (a dict), cells and benches (lists of dicts).
 proc nodes::configuration {path} {
-    if {![file exists $path]} {
-        error "nodes: $path is missing"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [blocks::text_of $path]
     set config [dict create library {} cells {} benches {}]
     set table ""
     set current {}
