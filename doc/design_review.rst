@@ -284,3 +284,9 @@ Nothing was simulated for that reading; the fixes below were.
        (doc/design_notes.rst, "Second integrator settling"), and it still holds about 90 fF on each
        summing node.
      - The extractions' capacitances at that review (open).
+   * - R33
+     - screen_margin judges one draw of offsets and unit errors; other draws at the kit's sigma put
+       good chips above the -79 dBFS bound.
+     - medium
+     - Open; the datasheet's test mode states it.
+     - None run.

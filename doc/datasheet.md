@@ -68,8 +68,8 @@ extracted:
 |---|---|---|---|
 | SNDR at -6 dBFS near 30 kHz, 2^14 codes (at least 66, 70 stretch) | 70.35 dB | 70.62 dB | 69.97 dB |
 | spur_rise, smallest of the eight single-unit cases (at least 10) | 16.63 dB | 15.87 dB | 14.36 dB |
-| Screen margin (project row, at least 6) | 12.37 dB | 12.81 dB | 11.90 dB |
-| Test-mode spur of a chip with no unit off | -85.0 dBFS | -85.5 dBFS | -84.7 dBFS |
+| Screen margin, one draw of offsets and unit errors (project row, at least 6) | 12.37 dB | 12.81 dB | 11.90 dB |
+| Test-mode spur of one drawn chip with no unit off | -85.0 dBFS | -85.5 dBFS | -84.7 dBFS |
 | Smallest test-mode spur with one unit 1% off | -72.6 dBFS | -72.6 dBFS | -72.8 dBFS |
 
 The table of every row below is written by `make datasheet` from a CI run's values and names that run.
@@ -227,6 +227,9 @@ own harmonics stay under the noise shaping. The long record lowers the noise in 
 spur stands clear of it.
 
 The bound lies at least 6.5 dB under the smallest spur that one unit 1% off gives in the model
-(-72.5 dBFS at ff_1v26_85c) and at least 5.6 dB over the spur of a chip with no unit off (-84.6 dBFS at
-ff_1v26_85c), with comparator offsets drawn at the 10 mV limit and unit errors at the kit's sigma. The units' own spread in the drawn core is 0.043%
+(-72.5 dBFS at ff_1v26_85c). Its margin over a chip with no unit off (-84.6 dBFS at ff_1v26_85c) holds
+for one draw of comparator offsets at the 10 mV limit and unit errors at the kit's sigma. Other draws
+at the kit's sigma give chips with no unit off a spur above -79 dBFS, some above that of a chip with
+unit 0 or 7 1% off, so the screen rejects some good chips and does not tell a 1% error on unit 0 or 7
+from the kit's random unit spread. The units' own spread in the drawn core is 0.043%
 (`tclsh scripts/unit_weights.tcl` on the extraction), well under the kit's random sigma of 0.11%.
